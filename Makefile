@@ -10,7 +10,7 @@ JOBS    ?= $(shell echo $$(( $$(nproc) + 2 )))
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 COSIM := build/rtl/brr_cal_cosim.vvp
 
-.PHONY: all rtl tran mc psrr line tempco stability headroom slowramp logic test signoff plots clean
+.PHONY: all rtl tran mc psrr line tempco stability headroom slowramp gain railoff offset_null logic test signoff plots clean
 
 all: rtl
 
@@ -21,20 +21,23 @@ $(COSIM): rtl/brr_cal.sv rtl/brr_cal_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/brr_cal_cosim.sv rtl/brr_cal.sv
 
-# single runs while designing
-tran: rtl
+# single runs while designing, on the extracted core
+tran: rtl pex
 	$(SIGNOFF) sim $(CONFIG) startup --corner $(CORNER) $(AT)
 
-mc:
+mc: pex
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) mc --corner $(if $(filter typical,$(CORNER)),slow,$(CORNER)) --samples $(SEEDS) $(AT)
 
-psrr line tempco stability headroom slowramp:
+psrr line tempco stability headroom slowramp gain: pex
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) $(AT)
+
+railoff offset_null: rtl pex
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) $(AT)
 
 # datasheet plot from the typical start-up transient
 PLOT_RUN := build/signoff/broadrailref.sim.startup/spec/startup/typical_temp_27.0_vdd_3.3
 
-plots: rtl build/venv/bin/python
+plots: rtl pex build/venv/bin/python
 	$(SIGNOFF) sim $(CONFIG) startup --corner typical --at temp=27 --at vdd=3.3
 	build/venv/bin/python scripts/plot_startup.py $(PLOT_RUN)/waves.txt doc/plots/startup_typical.png
 
@@ -46,11 +49,66 @@ build/venv/bin/python:
 logic:
 	$(MAKE) -C tests/logic
 
-# project tests, then the whole sign-off
-test: rtl logic signoff
+# project tests, the drawn core, then the whole sign-off of both configurations
+test: rtl logic test-rules layout lvs pex check-rules signoff
 
-signoff: rtl
+signoff: rtl pex
+	$(SIGNOFF) run -j $(JOBS) signoff/core.toml
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# brr_core layout: draw, DRC, LVS, C-only extraction, plot, rule checks
+PYTHON_EXE ?= python3
+KIT        := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+MAGIC      := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
+CORE_DIR   := build/layout
+CORE_GDS   := $(CORE_DIR)/brr_core.gds
+
+.PHONY: layout lvs pex plots-layout check-rules test-rules
+
+layout: $(CORE_DIR)/drc.ok
+
+$(CORE_GDS): layout/brr_core.tcl scripts/add_extblock.py
+	mkdir -p $(CORE_DIR)
+	$(MAGIC) layout/brr_core.tcl > $(CORE_DIR)/draw.log 2>&1 || (tail -20 $(CORE_DIR)/draw.log; exit 1)
+	grep -q "^brr_core bbox" $(CORE_DIR)/draw.log
+	$(PYTHON_EXE) scripts/add_extblock.py $(CORE_DIR)/brr_core_magic.gds $@
+
+# KLayout's deck gates; Magic's counts are printed for review
+$(CORE_DIR)/drc.ok: $(CORE_GDS) scripts/core_magic_drc.tcl
+	rm -f $@
+	$(MAGIC) scripts/core_magic_drc.tcl > $(CORE_DIR)/magic_drc.log 2>&1
+	sed -n '/^magic_drc_errors/,$$p' $(CORE_DIR)/magic_drc.log
+	rm -rf $(CORE_DIR)/drc
+	python3 $(KIT)/klayout/tech/drc/run_drc.py --path=$(CORE_GDS) --topcell=brr_core \
+		--run_dir=$(CORE_DIR)/drc --mp=1 --no_density > $(CORE_DIR)/klayout_drc.log 2>&1 || true
+	grep -q "DRC Check Passed" $(CORE_DIR)/klayout_drc.log || (grep "Violated rules" $(CORE_DIR)/klayout_drc.log; exit 1)
+	@echo "klayout_drc_errors = 0"
+	touch $@
+
+lvs: $(CORE_GDS) netlist/brr_core.spice scripts/core_extract.tcl scripts/lvs_mend.py scripts/core_lvs_setup.tcl
+	CORE_EXTRACT=lvs $(MAGIC) scripts/core_extract.tcl > $(CORE_DIR)/extract_lvs.log 2>&1
+	python3 scripts/lvs_mend.py --lvs --ports netlist/brr_core.spice $(CORE_DIR)/lvs/brr_core_raw.spice $(CORE_DIR)/lvs/brr_core.spice
+	netgen -batch lvs "$(CORE_DIR)/lvs/brr_core.spice brr_core" "netlist/brr_core.spice brr_core" \
+		scripts/core_lvs_setup.tcl $(CORE_DIR)/lvs/lvs.out > $(CORE_DIR)/lvs/netgen.log 2>&1
+	grep -q "Circuits match uniquely" $(CORE_DIR)/lvs/lvs.out || (grep -A3 "Final result" $(CORE_DIR)/lvs/netgen.log; exit 1)
+	grep -q "Circuits match uniquely" $(CORE_DIR)/lvs/netgen.log && ! grep -q "property errors" $(CORE_DIR)/lvs/netgen.log
+	@echo "lvs: circuits match uniquely"
+
+pex: $(CORE_GDS) netlist/brr_core.spice scripts/core_extract.tcl scripts/lvs_mend.py
+	CORE_EXTRACT=pex $(MAGIC) scripts/core_extract.tcl > $(CORE_DIR)/extract_pex.log 2>&1
+	python3 scripts/lvs_mend.py --ports netlist/brr_core.spice $(CORE_DIR)/pex/brr_core_raw.spice $(CORE_DIR)/brr_core_pex.spice
+	@awk '/^C/ {value = $$4; sub(/f$$/, "", value); total += value} END {printf "wiring_fF = %.1f\n", total}' $(CORE_DIR)/brr_core_pex.spice
+
+plots-layout: $(CORE_GDS) scripts/plot_layout.py
+	mkdir -p doc/plots
+	klayout -zz -r scripts/plot_layout.py -rd gds=$(CORE_GDS) -rd png=doc/plots/core_layout.png
+
+check-rules: $(CORE_GDS) scripts/check_rules.py
+	$(PYTHON_EXE) scripts/check_rules.py $(CORE_GDS)
+
+test-rules:
+	$(PYTHON_EXE) tests/layout/test_check_rules.py

@@ -5,10 +5,12 @@ broadrailref stability: local and global loop gains by Tian's probe
 Vdd vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd_logic}
 Cload vref 0 {cload}
-Xdrive vdd_logic trim0 trim1 trim2 trim3 trim4 trim5 swap track_a track_b strobe
-+ dac0 dac1 dac2 dac3 dac4 brr_bench_drive
-Xtop chain isense isense_amp vdd 0 vdd_logic vref trim0 trim1 trim2 trim3 trim4 trim5
-+ swap track_a track_b strobe dac0 dac1 dac2 dac3 dac4 decision bias_ok brr_top_open
+Xdrive vdd 0 vdd_logic trim0 trim1 trim2 trim3 trim4 trim5 swap_h swap_hb track_a_h track_a_hb
++ track_b_h track_b_hb strobe_h strobe_hb d0_h d1_h d2_h d3_h d4_h d0_hb d1_hb d2_hb d3_hb d4_hb
++ brr_search_drive
+Xtop chain isense isense_amp vdd 0 vdd_logic vref trim0 trim1 trim2 trim3 trim4 trim5 swap_h swap_hb
++ track_a_h track_a_hb track_b_h track_b_hb strobe_h strobe_hb d0_h d1_h d2_h d3_h d4_h
++ d0_hb d1_hb d2_hb d3_hb d4_hb decision_h bias_ok_h brr_reference_open
 
 * Tian probes, the receiving side is the positive node
 Vlocal chain vref dc 0 ac 0

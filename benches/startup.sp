@@ -1,17 +1,21 @@
 broadrailref startup: rail ramp, start-up and calibration of the whole circuit
 
 .include netlist/brr_top.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * rail ramp, logic supply from the bench
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Vlogic vdd_logic 0 {vdd_logic}
 Cload vref 0 {cload}
 
-* clock and reset through stdcell buffers
-Vclk clk_source 0 pulse(0 {vdd_logic} 0.5u 5n 5n 495n 1u)
+* clock, straight into the controller's bridge
+* The clock reaches nothing but brr_cal in d_cosim. A sine has no breakpoints, where
+* a pulse through a stdcell buffer cost some 60 timepoints a cycle around its sharp
+* edges. The step limit of 100 ns keeps every half cycle sampled past both thresholds.
+Vclk clk 0 sin({vdd_logic/2} {vdd_logic/2} 1meg 0 0 -90)
+
+* reset through a stdcell buffer
 Vreset reset_source 0 pwl(0 0 2u 0 2.005u {vdd_logic})
-Xbuf_clk clk clk_source vdd_logic 0 sg13g2_buf_1
 Xbuf_reset rst_n reset_source vdd_logic 0 sg13g2_buf_1
 
 * static trim code 32
@@ -59,11 +63,11 @@ Vsettle settle 0 {settle_pct}
 .options klu xtrtol=7
 
 .control
-save vref ready bias_ok dac0 dac1 dac2 dac3 dac4 i(vdd) nominal settle vdd_logic swap track_a track_b strobe decision xtop.xcmp.ha xtop.xcmp.hb xtop.x
-tran 20n 300u uic
+save vref ready bias_ok dac0 dac1 dac2 dac3 dac4 i(vdd) nominal settle vdd_logic swap track_a track_b strobe decision xtop.xref.xcmp.ha xtop.xref.xcmp.hb xtop.xref.x
+tran 20n 300u 0 100n uic
 
 * waveforms for scripts/plot_startup.py
-wrdata waves.txt v(vref) v(xtop.xcmp.ha) v(xtop.xcmp.hb) v(swap) v(track_a) v(track_b) v(strobe) v(decision) v(bias_ok) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(xtop.x)
+wrdata waves.txt v(vref) v(xtop.xref.xcmp.ha) v(xtop.xref.xcmp.hb) v(swap) v(track_a) v(track_b) v(strobe) v(decision) v(bias_ok) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(xtop.xref.x)
 
 * final value and settling band
 let tend = time[length(time) - 1]
@@ -100,6 +104,29 @@ echo "code = $&code"
 
 * No figure is given for a run in which ready never rose.
 if ready_seen > 0.5
+  * VREF slope over the last microsecond before each hold opens
+  * Hold B also opens once as round 1 starts, after tracking through the wait, so
+  * its samples are its falls 2 to 6.
+  let slope_worst = 0
+  set hold_names = ( a b )
+  foreach side 0 1
+    let index = $side + 1
+    set hold = $hold_names[$&index]
+    foreach round 1 2 3 4 5
+      let fall = $round + $side
+      meas tran open_$hold$round when v(track_$hold)=$&half fall=$&fall
+      let t_open = open_$hold$round
+      let t_before = t_open - 1e-6
+      meas tran vopen_$hold$round find v(vref) at=$&t_open
+      meas tran vbefore_$hold$round find v(vref) at=$&t_before
+      let slope = 1000*(vopen_$hold$round - vbefore_$hold$round)
+      echo "slope_mv_us_$hold$round = $&slope"
+      if abs(slope) > slope_worst
+        let slope_worst = abs(slope)
+      end
+    end
+  end
+  echo "slope_worst_mv_us = $&slope_worst"
   echo "vref_v = $&vfinal"
   echo "error_pct = $&error"
   echo "idd_ua = $&idd"

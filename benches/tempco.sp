@@ -1,53 +1,23 @@
 broadrailref tempco: box-method temperature coefficient after calibration
 
-.include netlist/brr_top.spice
+.include netlist/brr_reference.spice
+.include benches/brr_search_drive.spice
 .include benches/brr_nodeset.spice
 
 Vdd vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd_logic}
 Cload vref 0 {cload}
-Xdrive vdd_logic trim0 trim1 trim2 trim3 trim4 trim5 swap track_a track_b strobe
-+ dac0 dac1 dac2 dac3 dac4 brr_bench_drive
-Xtop vdd 0 vdd_logic vref trim0 trim1 trim2 trim3 trim4 trim5 swap track_a track_b strobe
-+ dac0 dac1 dac2 dac3 dac4 decision bias_ok brr_top
+Xdrive vdd 0 vdd_logic trim0 trim1 trim2 trim3 trim4 trim5 swap_h swap_hb track_a_h track_a_hb
++ track_b_h track_b_hb strobe_h strobe_hb d0_h d1_h d2_h d3_h d4_h d0_hb d1_hb d2_hb d3_hb d4_hb
++ brr_search_drive
+Xtop vdd 0 vdd_logic vref trim0 trim1 trim2 trim3 trim4 trim5 swap_h swap_hb track_a_h track_a_hb
++ track_b_h track_b_hb strobe_h strobe_hb d0_h d1_h d2_h d3_h d4_h d0_hb d1_hb d2_hb d3_hb d4_hb
++ decision_h bias_ok_h brr_reference
 
+
+.include benches/brr_search.spice
 
 .control
-op
-let vlogic = v(vdd_logic)
-set vlogic = "$&vlogic"
-
-* successive approximation, one bit a step from the MSB
-* The operating point is kept from step to step, as in the real search, and the
-* bit stays when VREF with load A diode-connected is above VREF with load B.
-set code = 0
-foreach weight 16 8 4 2 1
-  let trial = $code + $weight
-  foreach bit 0 1 2 3 4
-    let level = floor(trial/2^$bit) - 2*floor(trial/2^($bit+1))
-    alter v.xdrive.vdac$bit dc = level*$vlogic
-  end
-  set trial = "$&trial"
-  alter v.xdrive.vswap dc = 0
-  op
-  let va = v(vref)
-  set va = "$&va"
-  alter v.xdrive.vswap dc = $vlogic
-  op
-  let vb = v(vref)
-  if $va > vb
-    set code = "$trial"
-  end
-end
-
-* final code, swap low
-foreach bit 0 1 2 3 4
-  let level = floor($code/2^$bit) - 2*floor($code/2^($bit+1))
-  alter v.xdrive.vdac$bit dc = level*$vlogic
-end
-alter v.xdrive.vswap dc = 0
-op
-
 * temperature sweep at the calibrated code
 dc temp 0 110 5
 let vmax = vecmax(v(vref))

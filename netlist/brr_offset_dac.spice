@@ -2,39 +2,35 @@
 
 .subckt brr_offset_dac vref lg la lb d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b vss
 
-* Every finger is one 84u-long device, and bit N has 2^N gate fingers of 0.3u, so
-* all bits share one geometry and stay binary at every corner. A 1u/40u device
-* would pass about 3% of Is, and a 0.3u/84u finger brings the LSB down to about
-* 0.47% of Is. The LSB is held that large for the comparator, whose offset
-* must stay under a quarter of a step. The range of 31 LSB then covers about 34
-* sigma of the pair.
-* A stack of seven 40u devices gives the same current, but its inner nodes carry
-* nanoamperes and stall the operating point of the whole loop, so each finger is
-* a single long device. Its gate area is kept small because it loads lg, the
-* mirror node of the offset amplifier: 1u fingers put 15 pF there and cost the
-* local loop 50 degrees of phase margin.
+* One code step moves one LSB from one half to the other, so it shifts the A-B
+* current by two LSB. Two LSB must stay under half the pair's sigma (0.28% of Is at
+* the fast corner), so the LSB is about 0.06% of Is and 31 LSB a side still span
+* about ten sigma.
+* Every finger is a single long device with 0.3u gate fingers. A stack of shorter
+* devices stalls the operating point on its nanoampere inner nodes. Bits 0 to 2
+* halve the length and bits 2 to 4 double the gate fingers at 160u, which keeps
+* the gate area on lg near 620 um2, well under the 15 pF that cost the local
+* loop its phase margin.
 
-* finger 0, 1 LSB
-xmf0 f0 lg vref vref sg13_hv_pmos w=0.3u l=84u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* bit 0, 1 LSB
+xmf0 f0 lg vref vref sg13_hv_pmos w=0.3u l=740u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
-* finger 1, 2 LSB
-xmf1 f1 lg vref vref sg13_hv_pmos w=0.6u l=84u ng=2 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+* bit 1, 2 LSB
+xmf1 f1 lg vref vref sg13_hv_pmos w=0.3u l=370u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
-* finger 2, 4 LSB
-xmf2 f2 lg vref vref sg13_hv_pmos w=1.2u l=84u ng=4 as=0.36p ad=0.36p ps=3u pd=3u
+* bit 2, 4 LSB
+xmf2 f2 lg vref vref sg13_hv_pmos w=0.3u l=185u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
-* finger 3, 8 LSB
-xmf3 f3 lg vref vref sg13_hv_pmos w=2.4u l=84u ng=8 as=0.72p ad=0.72p ps=5.4u pd=5.4u
+* bit 3, 8 LSB
+xmf3 f3 lg vref vref sg13_hv_pmos w=0.6u l=185u ng=2 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
-* finger 4, 16 LSB
-xmf4 f4 lg vref vref sg13_hv_pmos w=4.8u l=84u ng=16 as=1.44p ad=1.44p ps=10.2u pd=10.2u
+* bit 4, 16 LSB
+xmf4 f4 lg vref vref sg13_hv_pmos w=1.2u l=185u ng=4 as=0.36p ad=0.36p ps=3u pd=3u
 
 * steering, to la when dN is high
 * NMOS 1u/0.5u: la and lb sit near 1.4 V, where an NMOS gated at vdd keeps about
-* 0.5 V of overdrive and drops under 0.5 mV. A PMOS in the vref well would sit
-* near threshold there and drop up to 0.3 V.
-* la and lb each always carry five switch drains, so junction leakage to the
-* substrate, a few pA at 110 C, is the same on both sides.
+* 0.5 V of overdrive. A PMOS in the vref well would sit near threshold there.
+* la and lb each carry five switch drains, so their junction leakage is the same.
 xmsa0 la d0 f0 vss sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmsb0 lb d0b f0 vss sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmsa1 la d1 f1 vss sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u

@@ -17,15 +17,27 @@ xc_sense vdd sense cap_cmim w=12u l=12u
 xmn_rep sense x rs vss sg13_hv_nmos w=40u l=1u as=12p ad=12p ps=80.6u pd=80.6u
 xmn_dio rs rs vss vss sg13_hv_nmos w=40u l=1u as=12p ad=12p ps=80.6u pd=80.6u
 
-* bias_ok_h inverter, 1u/1u, its NMOS is the pull-down
-xmp_ok bias_ok_h sense vdd vdd sg13_hv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* headroom detector, trips at vdd - vref of 0.29 to 0.36 V
+* The same sink current runs through a weak diode from vdd and a strong device from
+* vref, so head rises once the rail comes within about 0.3 V of vref. VREF leaves its
+* band only at about 0.1 V. On a falling rail MX keeps conducting for about 1 us after
+* VREF has left, and the sense cap pulls sense down, so the replica alone is too late.
+xmp_head_ref head_ref head_ref vdd vdd sg13_hv_pmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmn_head_ref head_ref vref vss vss sg13_hv_nmos w=0.5u l=400u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmp_head head head_ref vref vref sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmn_head head vref vss vss sg13_hv_nmos w=0.5u l=400u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* bias_ok_h, NOR of sense and head, 1u/1u
+xmp_ok_head ok_top head vdd vdd sg13_hv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmp_ok bias_ok_h sense ok_top vdd sg13_hv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmn_ok bias_ok_h sense vss vss sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmn_ok_head bias_ok_h head vss vss sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * injector gate: fast on, slow off over a 2 pF cap
-* K Is takes some 20 us to build up through the amplifier's gate filter, so once the
-* replica conducts the injector fades out over about 20 us instead of being cut.
+* K Is takes 30 to 40 us to build up through the amplifier's 0.6 Mohm gate filter, so
+* once the replica conducts the injector fades out over about 40 us instead of being cut.
 xmn_gate_on gate sense vss vss sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmp_gate_off gate sense vdd vdd sg13_hv_pmos w=0.5u l=100u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmp_gate_off gate sense vdd vdd sg13_hv_pmos w=0.5u l=200u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xc_gate gate vss cap_cmim w=36u l=36u
 
 * injector, 1u/4u, about 8 uA at 2.97 V with vref near 2.3 V
@@ -35,5 +47,6 @@ xmp_inj vref gate vdd vdd sg13_hv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 cw_sense sense vss 10f
 cw_ok bias_ok_h vss 10f
 cw_gate gate vss 10f
+cw_head head vss 10f
 
 .ends brr_startup

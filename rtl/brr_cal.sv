@@ -1,11 +1,12 @@
 // Calibration controller for the offset of the bandgap load pair. Once bias_ok
-// has been high for 32 cycles, a successive-approximation search sets dac[4:0]
-// from the MSB, each round tracking VREF in load position A and then B before one
-// strobe of the comparator, and keeps the trial bit when decision is high. The
-// final code is held for 8 cycles before ready is asserted, and a fall of bias_ok
-// at any time returns every output to its idle value, so each rise of the rail
-// recalibrates. Both track switches stay closed while idle and during the wait,
-// so the hold caps follow VREF and the first sample draws no charge from it.
+// has been high for 48 cycles, a successive-approximation search sets dac[4:0]
+// from the MSB, each round tracking VREF in load position A and then B for 10
+// cycles each before one strobe of the comparator, and keeps the trial bit when
+// decision is high. The final code is held for 8 cycles before ready is asserted,
+// 176 cycles after bias_ok is synchronised, and a fall of bias_ok at any time
+// returns every output to its idle value, so each rise of the rail recalibrates.
+// Both track switches stay closed while idle and during the wait, so the hold
+// caps follow VREF and the first sample draws no charge from it.
 
 `timescale 1ns / 1ps
 
@@ -23,16 +24,22 @@ module brr_cal (
 );
 
     localparam logic [4:0] DAC_MID = 5'd16;
-    localparam logic [4:0] SETTLE_LAST = 5'd31;
+
+    // The reference still rings after the start-up hands over (about 25 mV, with
+    // a period near 40 us at typical), so the first round waits 48 cycles. Within
+    // the 200 us of start-up that costs one cycle of each track phase.
+    localparam logic [5:0] SETTLE_LAST = 6'd47;
 
     // count on the edge where each output of a round changes
-    localparam logic [4:0] TRACK_A_END = 5'd7;
-    localparam logic [4:0] TRACK_B_START = 5'd8;
-    localparam logic [4:0] TRACK_B_END = 5'd16;
-    localparam logic [4:0] STROBE_START = 5'd17;
-    localparam logic [4:0] STROBE_END = 5'd18;
-    localparam logic [4:0] ROUND_LAST = 5'd19;
-    localparam logic [4:0] FINAL_LAST = 5'd7;
+    // Each position tracks for 10 cycles. VREF dips by up to 12 mV at a swap and
+    // recovers with a time constant near 4 us at the fast corner.
+    localparam logic [5:0] TRACK_A_END = 6'd9;
+    localparam logic [5:0] TRACK_B_START = 6'd10;
+    localparam logic [5:0] TRACK_B_END = 6'd20;
+    localparam logic [5:0] STROBE_START = 6'd21;
+    localparam logic [5:0] STROBE_END = 6'd22;
+    localparam logic [5:0] ROUND_LAST = 6'd23;
+    localparam logic [5:0] FINAL_LAST = 6'd7;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -43,7 +50,7 @@ module brr_cal (
     } state_t;
 
     state_t     state;
-    logic [4:0] count;
+    logic [5:0] count;
     logic [4:0] probe;
     logic [4:0] kept;
 
@@ -104,7 +111,7 @@ module brr_cal (
             strobe  <= 1'b0;
             dac     <= DAC_MID;
         end else begin
-            count <= count + 5'd1;
+            count <= count + 6'd1;
 
             case (state)
                 IDLE: begin

@@ -18,7 +18,7 @@ UNIT = "rppd w=1u l=20u b=0"
 
 # Resistors as (name, top node, bottom node, units in series, reason)
 SERIES = [
-    ("ra", "vref", "b5", 36, "Ra/Rb = 0.3 puts the zero-TC point of 2.3 VBE near 2.36 V"),
+    ("ra", "chain", "b5", 36, "Ra/Rb = 0.3 puts the zero-TC point of 2.3 VBE near 2.36 V"),
     ("rb", "b5", "e5", 120, "leaves Q5 about 60% of the chain current"),
     ("r2", "e5", "b2", 45, "PTAT gain 16.8 together with Rlow and Rtrim at code 32"),
     ("r1", "b2", "b1", 4, "VT ln 8 across 21 kohm gives the 2.5 uA chain"),
@@ -59,7 +59,7 @@ def bipolar_lines():
     lines += ["", f"* Q4 diode, {Q4_COUNT} instances to match Q3"]
     lines += [npn(f"q4_{index:02d}", "n4", "n4", "vss") for index in range(Q4_COUNT)]
     lines += ["", f"* Q5 VBE multiplier, {Q5_COUNT} instances"]
-    lines += [npn(f"q5_{index:02d}", "vref", "b5", "e5") for index in range(Q5_COUNT)]
+    lines += [npn(f"q5_{index:02d}", "chain", "b5", "e5") for index in range(Q5_COUNT)]
     return lines
 
 

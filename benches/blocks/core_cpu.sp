@@ -2,7 +2,7 @@ run time of the three blocks: one operating point and 100 us of settled transien
 vdd vdd 0 {vdd}
 vlo lo 0 0
 rhi vdd hi 1k
-xcore ref 0 is x lg la lb lo hi lo lo lo lo lo hi hi hi hi hi hi lo brr_core
+xcore ref ref 0 is x lg la lb lo hi hi hi hi hi hi lo brr_core
 xamp vdd 0 is ref brr_current_amp
 xstart vdd 0 ref x ok brr_startup
 cl ref 0 {cload}

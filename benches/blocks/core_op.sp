@@ -1,7 +1,7 @@
 operating point, headroom and line of the self-biased loop
 vdd vdd 0 {vdd}
 vlo lo 0 0
-xcore ref 0 is x lg la lb lo vdd lo lo lo lo lo vdd vdd vdd vdd vdd vdd lo brr_core
+xcore ref ref 0 is x lg la lb lo vdd vdd vdd vdd vdd vdd lo brr_core
 xamp vdd 0 is ref brr_current_amp
 xstart vdd 0 ref x ok brr_startup
 cl ref 0 {cload}

@@ -3,7 +3,7 @@ slow supply ramp and brown-out of the self-biased loop
 vdd vdd 0 pwl(0 0 1m {vend} 1.1m {vend} 1.105m 2.0 1.125m 2.0 1.13m {vend})
 vlo lo 0 0
 rhi vdd hi 1k
-xcore ref 0 is x lg la lb lo hi lo lo lo lo lo hi hi hi hi hi hi lo brr_core
+xcore ref ref 0 is x lg la lb lo hi hi hi hi hi hi lo brr_core
 xamp vdd 0 is ref brr_current_amp
 xstart vdd 0 ref x ok brr_startup
 cl ref 0 {cload}

@@ -14,7 +14,7 @@ vt5 t5 0 {vdd * 1}
 vt5b t5b 0 {vdd * 0}
 vsw sw 0 0
 vswb swb 0 {vdd}
-xcore ref 0 is x lg la lb sw swb t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b brr_core
+xcore ref ref 0 is x lg la lb sw swb t0b t1b t2b t3b t4b t5b brr_core
 xamp vdd 0 is ref brr_current_amp
 xstart vdd 0 ref x ok brr_startup
 cl ref 0 {cload}

@@ -1,7 +1,7 @@
 brr_cal in d_cosim behind stdcell buffers and level shifters, with a stand-in load pair
 
 .param offset_codes = 10.5
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vrail vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}
@@ -93,7 +93,7 @@ cdecision decision_h 0 50f
 .control
 set num_threads=1
 save clk ready bias_ok decision swap_h track_a_h track_b_h strobe_h d4 d3 d2 d1 d0 code vdd vdd_logic
-tran 10n 160u
+tran 10n 190u
 
 let half_logic = v(vdd_logic)[0] / 2
 let half_rail = v(vdd)[0] / 2
@@ -101,7 +101,7 @@ let ready_time = 1
 let bias_time = 1
 meas tran ready_time when v(ready)=$&half_logic rise=1
 meas tran bias_time when v(bias_ok)=$&half_logic rise=1
-meas tran final_code find v(code) at=159u
+meas tran final_code find v(code) at=189u
 
 let ready_us = ready_time * 1e6
 let bias_ok_us = bias_time * 1e6

@@ -1,6 +1,6 @@
 brr_level_up delay and static current at every supply and temperature crossing
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vrail vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}

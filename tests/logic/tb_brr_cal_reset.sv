@@ -75,7 +75,7 @@ module tb_brr_cal_reset;
             check_reset_values("after release");
         end
         bias_ok = 1'b1;
-        repeat (160) begin
+        repeat (190) begin
             @(posedge clk);
             #1;
             decision = ~decision;

@@ -4,41 +4,118 @@ These figures come from the block testbenches in benches/blocks/, run on the sch
 
 ## Core, current amplifier and start-up
 
-Run on the three blocks alone, with trim code 32, swap low and no offset DAC attached.
+Run on the three blocks alone, with trim code 32, swap low and no offset DAC attached. The current amplifier has K = 2 x 20/7 behind a 0.6 Mohm gate filter (doc/notes/amp-gain-filter.md).
 
 | figure | bench | typical | slow | fast |
 |---|---|---|---|---|
-| VREF (V) | core_op | 2.3567 | 2.3690 | 2.3428 |
-| tempco, box, 0 to 110 C at 3.3 V (ppm/C) | core_tc | 13.5 | 14.4 | 26.0 |
-| line, 2.97 to 3.63 V (mV) | core_op | 0.20 | 0.18 | 0.30 |
-| PSRR at 10 Hz, 2.97 V (dB) | core_psrr | 66.6 | 67.1 | 63.8 |
-| PSRR at 1 MHz (dB) | core_psrr | 39.2 | 40.9 | 38.3 |
-| largest VCE / least Q1 VCE (V) | core_op | 1.00 / 0.99 | 1.16 / 1.16 | 0.90 / 0.63 |
-| MX current over Is | core_op | 2.50 | 2.47 | 2.52 |
-| rail current (uA) | core_op | 12.6 | 10.4 | 18.0 |
-| supply-driven current into vref, 2.97 to 3.63 V (nA) | core_amp | 61 | 58 | 64 |
-| worst 0.5% settling after a 10 us ramp to 2.97 V, 0 to 110 C (us) | core_start | 34.0 | 29.4 | 31.4 |
-| trim LSB (mV) | core_trim | 2.08 | 1.88 | 2.66 |
+| VREF (V) | core_op | 2.3563 | 2.3686 | 2.3422 |
+| tempco, box, 0 to 110 C at 3.3 V (ppm/C) | core_tc | 14.4 | 13.3 | 27.1 |
+| line, 2.97 to 3.63 V (mV) | core_op | 0.19 | 0.17 | 0.29 |
+| PSRR at 10 Hz, 2.97 V (dB) | core_psrr | 66.9 | 67.4 | 64.2 |
+| PSRR at 1 MHz (dB) | core_psrr | 37.9 | 39.6 | 36.9 |
+| largest VCE / least Q1 VCE (V) | core_op | 1.00 / 0.89 | 1.07 / 1.07 | 0.90 / 0.50 |
+| K into a held 2.4 V | core_amp | 5.78 | 5.76 | 5.81 |
+| MX current over Is | core_op | 0.77 | 0.74 | 0.79 |
+| rail current (uA) | core_op | 10.5 | 8.7 | 14.9 |
+| supply-driven current into vref, 2.97 to 3.63 V (nA) | core_amp | 47 | 44 | 49 |
+| worst 0.5% settling after a 10 us ramp to 2.97 V, 0 and 110 C (us) | core_start | 53.9 | 64.1 | 44.8 |
+| rail at which bias_ok_h rises, slow sweep (V) | core_handover | 2.67 | 2.66 | 2.71 |
+| MX current over Is as bias_ok_h rises | core_handover | 0.61 | 0.58 | 0.67 |
+| rail above which the injector is off, slow sweep (V) | core_handover | 2.50 | 2.50 | 2.52 |
+| fall of bias_ok_h after VREF leaves its 1.45% band, 10 us rail fall (us) | core_railoff | -0.15 | -0.32 | +0.03 |
+| VREF recovery after a dip of the rail to 2.0 V (us) | core_ramp | 43.9 | 55.0 | 36.6 |
+| trim LSB (mV) | core_trim | 2.09 | 1.88 | 2.66 |
 
-With 20 seeds each at slow and fast (core_op), VREF sigma before calibration is 0.24% (slow) and 0.34% (fast), the least MX current is 2.24 Is, the largest VCE 1.17 V and the least Q1 VCE 0.61 V. A 1 ms ramp reaches the right VREF at every corner, and a dip of the rail to 2.0 V pulls bias_ok_h low, after which VREF recovers within 18 to 27 us (core_ramp). The trim is monotonic, and the step from code 31 to 32 is 1.5 LSB because of the resistance of the closed switches.
+The settling is slower than with K = 7.43 (29 to 34 us), because K Is takes longer to build up behind the larger filter and the injector now fades over about 40 us. While the injector fades, MX's current falls from about 4 uA to its final value, and VREF stays a few mV off until it has.
+
+In the hand-over sweep (core_handover) the rail rises slowly from 0 V. The injector carries VREF up to about 2.45 V of rail and turns off once MX starts to conduct, and bias_ok_h rises only when the headroom detector sees vdd 0.3 V above vref, with MX at 0.58 Is or more. At no point are both the injector and MX off above 2.5 V. At slow, bias_ok_h follows the rail to 0.557 V while the rail is between 0.54 and 0.57 V, just above the down-shifter's trip at 0.54 V, because nothing drives sense at that rail.
+
+A rail that falls from 3.3 V to 0 V in 10 us trips the headroom detector as the rail comes within 0.3 V of vref, so bias_ok_h falls before or with VREF leaving its band (core_railoff, doc/notes/startup-rail-fall.md). When the rail rises again after 100 us at 0 V, bias_ok_h pulses high for about 3 us at typical and slow while the rail passes 0.9 to 2.0 V (doc/notes/startup-second-ramp-glitch.md).
+
+Mismatch figures come from benches/gain.sp on the whole reference with 40 fixed seeds. The least MX current is 0.45 Is at slow and 0.54 Is at fast, and K lies between 5.65 and 5.90 at slow and between 5.71 and 5.89 at fast. A 1 ms ramp reaches the right VREF at every corner. The trim is monotonic, and the step from code 31 to 32 is 1.5 LSB because of the resistance of the closed switches.
 
 ## Offset DAC and comparator
 
-The DAC figures were taken with fingers built as stacks of seven 1u/40u devices. The fingers are now single 0.3u/84u devices of the same W/L (see doc/notes/dac-stack-convergence.md and dac-gate-load.md), and dac_transfer has not been run again on them, so the LSB and range below are those of the stacked fingers.
+All figures in this section come from the schematic. One DAC code moves one LSB from one load to the other, so a step shifts the A-B current of the pair by two LSB. The step in VREF_A - VREF_B is the difference of the DC operating points at codes 15 and 16 of the whole circuit (cal_settle), and the pair sigma in mV is the pair's current sigma scaled by that step. Mismatch figures use 40 fixed seeds.
 
 | figure | bench | typical | slow | fast |
 |---|---|---|---|---|
+| LSB (% of Is) | dac_transfer | 0.0647 | 0.0680 | 0.0576 |
+| step, A-B current (% of Is) | dac_transfer | 0.129 | 0.136 | 0.115 |
+| range without mismatch, A-B current (% of Is) | dac_transfer | -2.01 to +2.01 | -2.11 to +2.11 | -1.79 to +1.79 |
+| least step over 40 seeds (LSB) | dac_transfer | 0.888 | 0.885 | 0.896 |
+| worst INL over 40 seeds (LSB) | dac_transfer | 0.13 | 0.12 | 0.16 |
 | load pair A-B sigma (% of Is) | dac_pair_sigma | 0.357 | 0.386 | 0.283 |
-| LSB (% of Is) | dac_transfer | 0.465 | 0.468 | 0.458 |
-| range without mismatch (% of Is) | dac_transfer | 14.42 | 14.52 | 14.21 |
-| worst DNL over 40 seeds (LSB) | dac_transfer | 0.03 | 0.03 | 0.03 |
-| comparator offset sigma (mV) | cmp_offset | 0.678 | 0.702 | 0.665 |
+| step in VREF_A - VREF_B (mV) | cal_settle | 1.24 | 1.20 | 1.42 |
+| load pair sigma in VREF_A - VREF_B (mV) | dac_pair_sigma, cal_settle | 3.43 | 3.40 | 3.48 |
+| step over pair sigma | | 0.36 | 0.35 | 0.41 |
+| range, 31 steps, over pair sigma | | 11.2 | 10.9 | 12.6 |
+
+The fingers are single long devices with 0.3u gate fingers (0.3u/740u, 0.3u/370u, then one, two and four fingers of 185u), because stacks stall the operating point (doc/notes/dac-stack-convergence.md). Their gate area on lg is about 780 um2, the same as the 0.3u/84u fingers before, so the local loop keeps its margin (doc/notes/dac-gate-load.md). The step used to be 2.6 sigma of the pair, and the search then only removed the DAC's own half step (doc/notes/dac-step-size.md).
+
+The comparator itself is unchanged. cmp_kickback (every corner) and cmp_offset (typical, 40 seeds) were run again on the present netlists and give the figures they gave before. The other offset, delay and droop figures are from the earlier runs of the same comparator. The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so cmp_noise freezes the StrongARM in its integration phase (strobe high, both latch outputs held at vdd), runs .noise from the held input to the difference of the pair currents, and weights the input-referred spectrum above 1 kHz with the sinc squared of the integration time. The integration time is taken from a transient of the same block, from the strobe to the pair drains 0.6 V below vdd. The kT/C noise of the two hold caps is added. The white input density (10.9 nV/rtHz at typical) is close to the 2 x 4kT (2/3) / gm of the pair alone (14 nV/rtHz), so the devices do make noise in the run.
+
+| figure | bench | typical | slow | fast |
+|---|---|---|---|---|
+| offset sigma (mV) | cmp_offset | 0.678 | 0.702 | 0.665 |
+| integration time (ns) | cmp_noise | 20.5 | 22.7 | 22.0 |
+| pair noise, 1 kHz up, one decision (uV rms) | cmp_noise | 72 | 68 | 84 |
+| kT/C of both hold caps (uV rms) | cmp_noise | 79 | 73 | 93 |
+| noise sigma (uV rms) | cmp_noise | 107 | 100 | 125 |
 | input-independent kickback error (mV) | cmp_kickback | 0.0015 | 0.0015 | 0.0065 |
 | switch charge, A-B difference (mV) | cmp_kickback | 0.001 | 0.001 | 0.016 |
 | decision delay at 1 / 0.2 / 0.02 mV (ns) | cmp_delay | 51 / 53 / 56 | 55 / 60 / 67 | 63 / 67 / 77 |
 | hold droop over 20 us (uV) | cmp_droop | 1 | 1 | 37 |
 
-The comparator benches set gmin to 1e-15, because the default gmin drains about 20 pA from each hold node in simulation only (doc/notes/cmp-gmin-leak.md). No .noise run of the comparator was made.
+The comparator benches set gmin to 1e-15, because the default gmin drains about 20 pA from each hold node in simulation only (doc/notes/cmp-gmin-leak.md).
+
+### Settling of VREF after a swap
+
+Every swap of the load pair dips VREF (about 4 mV at typical and 12 mV at the fast corner), and VREF recovers with a time constant near 4 us. cal_settle runs three search rounds of brr_top with the round timing of brr_cal (codes 16, 15, 16, 15) and compares the held difference with the DC difference of the same code. The null shift is how far the held difference moves the zero crossing between codes 15 and 16, in mV of VREF_A - VREF_B. A gain error of the held difference does not move the null. With 8 cycles of tracking the shift was -0.37 mV at typical and -1.19 mV at the fast corner, so each position now tracks for 11 cycles.
+
+| figure, 11 us tracks | bench | typical | slow | fast |
+|---|---|---|---|---|
+| null shift (mV) | cal_settle | -0.18 | +0.03 | -0.16 |
+| VREF slope when hold A opens (mV/us) | cal_settle | 0.17 | -0.06 | 0.52 |
+| VREF slope when hold B opens (mV/us) | cal_settle | 0.07 | -0.06 | 0.28 |
+
+cal_settle sets rshunt to 1e14 in place of the 1e12 of the top-level benches, which drains the hold nodes through the internal nodes of their devices (doc/notes/cal-rshunt-hold-droop.md).
+
+### Comparator budget
+
+The offset, noise, kickback difference and settling error must together stay under a quarter of the step. The sum below takes offset and noise at 3 sigma.
+
+| term (mV) | bench | typical | slow | fast |
+|---|---|---|---|---|
+| offset, 3 sigma | cmp_offset | 2.03 | 2.11 | 2.00 |
+| noise, 3 sigma | cmp_noise | 0.32 | 0.30 | 0.38 |
+| kickback and switch charge difference | cmp_kickback | 0.003 | 0.003 | 0.023 |
+| settling, null shift | cal_settle | 0.18 | 0.03 | 0.16 |
+| sum | | 2.54 | 2.44 | 2.55 |
+| quarter step | cal_settle | 0.31 | 0.30 | 0.35 |
+
+The budget does not close. The offset of the comparator alone is two to three times the quarter step at one sigma, and six times at three sigma, and the settling error at typical is more than half of it. The offset can only come down by an order of magnitude with offset cancellation, since a larger input pair would load the 1.3 pF hold caps (doc/notes/cmp-offset-budget.md).
+
+## VREF spread by source
+
+spread_budget runs the core, current amplifier, start-up and offset DAC at the slow corner for 40 fixed seeds, with the kit's mismatch on one group of devices at a time (mm_ok=0 on every other MOS, npn13G2 and rppd). It takes VREF at code 16 with swap low, and for the load group and for all devices together it also runs the DC offset search of the mc bench and takes VREF at the code found. The figures come from the schematic.
+
+| source, VREF sigma (mV) | 0 C | 110 C |
+|---|---|---|
+| Q1/Q2 pair | 4.86 | 6.83 |
+| Q4 and Q5 | 1.41 | 2.00 |
+| resistor ratios (Ra, Rb, R1, R2, Rlow, Rtrim) | 1.40 | 1.98 |
+| load pair MP7/MP8 with the DAC, before calibration | 1.54 | 1.56 |
+| load pair MP7/MP8 with the DAC, after calibration | 0.20 | 0.22 |
+| Q3, MP6, MX, current amplifier and start-up | 0.05 | 0.04 |
+| all devices, before calibration | 6.48 | 8.96 |
+| all devices, after calibration | 6.14 | 8.68 |
+
+Each group draws its own random numbers, so the groups add up in root sum of squares only, and with 40 seeds each sigma is known to about 11%. The rows before calibration give 5.5 mV (0 C) and 7.6 mV (110 C) that way, against 6.5 and 9.0 mV with all devices at once.
+
+The calibration takes the load pair from 1.5 mV to 0.2 mV, which is what a step of 0.36 pair sigma leaves. That is only a small part of the whole, because the spread is set by the bipolar pair. Q1/Q2 alone gives 4.9 mV at 0 C and 6.8 mV at 110 C, since the kit draws 10% area mismatch once for each npn13G2 and Q2 has only 64 instances. Q4, Q5 and the resistor ratios come next at 1.4 to 2.0 mV each.
+
+The mismatch_yield row passes with 39 of 40 at 110 C because its mean sits +0.63% from nominal and its sigma is 0.42% (mc bench, whole circuit), which leaves the edge of the 1.45% band about 2 sigma away. Only the pair term can buy the missing margin. Twice the Q1/Q2 instances (1024 and 128) would bring it to about 4.8 mV at 110 C and the total after calibration to about 6.3 mV here, which puts the band edge about 3 sigma from that mean. The whole circuit then has about 1700 devices in place of 1130, of which 1190 in place of 616 are npn13G2, so every DC and transient run of the whole circuit costs roughly 1.5 to 2 times as much CPU time (offset_null, four 190 us start-up transients with their DC searches, now takes about 6 CPU-minutes).
 
 ## Level shifters
 

@@ -22,3 +22,5 @@ Three changes, each measured with the loop broken at the chain top and at isense
 A larger filter alone (2 Mohm) also fixed the margins at K = 5.7, but the amplifier then took some 80 us to reach K Is after power-up and the start-up could not hand over within 40 us. The higher K raises the excess in MX from 0.7 Is to about 2.5 Is and the rail current from about 10 uA to 12.6 uA at typical.
 
 Note that the replica in the start-up must stay much stronger than its bleeder. With a replica too weak for the wider MX the inverter sat in its linear range, the injector was partly on, and the loop-gain run reported 85 deg through the start-up's own loop. That figure was wrong and was found by printing the start-up nodes in the operating point.
+
+K is now 5.71 again, with a 0.6 Mohm filter instead of the higher K (doc/notes/amp-gain-filter.md).
