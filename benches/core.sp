@@ -5,6 +5,7 @@ broadrailref core: VREF at the operating point, brr_core from its layout
 .include netlist/brr_current_amp.spice
 .include netlist/brr_offset_dac.spice
 .include netlist/brr_comparator.spice
+.include netlist/brr_level_up.spice
 .include benches/brr_search_drive.spice
 .include benches/brr_nodeset.spice
 

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and arithmetic on the kit's model cards.
 Each finding below names the case that fails, its severity, what the design does about it,
-and the test or run that covers it. A second reading of the plan added findings 11 to 13.
+and the test or run that covers it. A second reading of the plan added findings 11 to 13, and a review
+of the first circuit, read from its netlists, benches and waveforms, added findings 14 to 18.
 
 .. list-table::
    :header-rows: 1
@@ -25,14 +26,14 @@ and the test or run that covers it. A second reading of the plan added findings 
        0.57 to 0.7%, so 38 of 40 pass only with probability 0.6 to 0.8.
      - major
      - 64 instances a cell (512 in Q1, 64 in Q2), shift budgeted at 0.7%.
-     - row mismatch_yield (40 of 40 at 0 C and 39 of 40 at 110 C); the 40-seed run of the pair alone has not
-       been made yet
+     - row mismatch_yield (40 of 40 at 0 C and 39 of 40 at 110 C); spread_budget with 40 seeds of the pair
+       alone at slow gives 4.86 mV at 0 C and 6.83 mV at 110 C (doc/block_results.md)
    * - 3
      - An injector that stops near 2.1 V leaves the loop stalled with bias_ok high.
      - blocker
      - The injector, and bias_ok low, stay until a replica of MX conducts. bias_ok falls whenever MX cuts off.
-     - rows startup and slow_ramp_start; the core_ramp block bench (1 ms ramp and a dip to 2.0 V); the DC
-       hand-over sweep has not been made yet
+     - rows startup and slow_ramp_start; the core_ramp block bench (1 ms ramp and a dip to 2.0 V); the
+       core_handover sweep at every corner (bias_ok_h rises only with MX at 0.58 Is or more)
    * - 4
      - At fast and 110 C, x is only one VGS while the tail rises to 0.45 V, so Q1 has 0 to 0.1 V of VCE.
      - major
@@ -57,9 +58,8 @@ and the test or run that covers it. A second reading of the plan added findings 
      - With four instances in Q3 and Q4 one seed in eight ends with under 0.3 Is in MX.
      - major
      - 16 instances each in Q3 and Q4, K = 5.7.
-     - rows stability_global and mismatch_yield; core_op with 20 seeds at slow and at fast gave at least
-       2.24 Is in MX, with K raised to 7.43 (doc/notes/core-global-loop-coupling.md); the 40-seed run has not
-       been made yet
+     - rows stability_global, current_amp_gain and mismatch_yield; the gain bench with 40 seeds gives at least
+       0.45 Is in MX at slow and 0.54 Is at fast, with K = 5.78
    * - 9
      - Trim bits at 1.08 V on switches whose sources sit at 0.65 to 0.9 V leave every segment in.
      - major
@@ -69,22 +69,22 @@ and the test or run that covers it. A second reading of the plan added findings 
      - A trim search by alterparam and reset re-expands several hundred bipolar subcircuits at each step.
      - major
      - The search changes control sources with alter, with no reset between steps.
-     - the mc bench, about 50 s a seed at the slow corner; the test that two searches at the same seed give the
-       same VREF and code has not been made yet
+     - the mc bench; two runs of the same two seeds at slow and 110 C gave the same code and VREF
+       (REPEAT_RESULT)
    * - 11
      - No transistor run checks that the real comparator, DAC and controller null an offset, so reversed
        comparator inputs would pass every row.
      - major
-     - Not built yet. Start-up runs with a planted load offset of both signs, which hold brr_cal's final
-       code within one step of the DC search, are listed in signoff/pending.
-     - pending (offset_null_run)
+     - The offset_null bench plants load offsets of both signs in copies of the core and compares brr_cal's
+       final code in the whole circuit with the DC search on the same copy.
+     - row offset_null, pending at 2 steps against 1 after three attempts (doc/notes/cal-offset-null-gap.md)
    * - 12
      - With a single down-shifting inverter, bias_ok reads high when the rail is off, and ready follows.
      - major
      - bias_ok is active high on the 3.3 V side, driven low by the start-up's output inverter, and passes two
        inverters on vdd_logic.
-     - the shift_down block bench with vdd at 0 V; a whole-circuit run with the rail switched off is pending
-       (rail_off_run)
+     - the shift_down block bench with vdd at 0 V; rows railoff_ready_delay, railoff_ready_low and
+       railoff_code (benches/railoff.sp, every corner)
    * - 13
      - Each hold switch opens on the same edge as the swap change or the strobe that disturbs its sample.
      - major
@@ -92,18 +92,60 @@ and the test or run that covers it. A second reading of the plan added findings 
        Both track switches also stay closed while the controller waits, so the hold caps follow VREF and the
        first sample draws no charge from it.
      - the controller's Icarus test; row startup
+   * - 14
+     - One DAC step moved VREF_A - VREF_B by about 12 mV, 2.6 sigma of the load pair, so the search removed only
+       the DAC's own half step: VREF sigma was 6.55 mV before and 6.59 mV after calibration at 0 C.
+     - major
+     - LSB of 0.065% of Is, a step of 1.24 mV (0.36 pair sigma) with a range of 11 sigma
+       (doc/notes/dac-step-size.md). The comparator's own offset (0.68 mV sigma) still exceeds a quarter
+       step, so its budget is open (comparator_budget in signoff/pending, doc/notes/cmp-offset-budget.md).
+     - row swap_residual (sigma after calibration at most half the sigma at code 16); row offset_null;
+       the dac_transfer, dac_pair_sigma, cmp_noise and cal_settle block benches
+   * - 15
+     - VREF still moved 2.5 mV/us as hold A opened in round 3.
+     - major
+     - Each position tracks 10 cycles in place of 8, and round 1 waits 48 cycles in place of 32 for the
+       ringing of the start-up to die down.
+     - the slope figures of the startup bench; the cal_settle block bench
+   * - 16
+     - CI cost 413 CPU-minutes, because every op of the DC search fell back to gmin stepping and every
+       start-up transient took 34,000 steps.
+     - major
+     - The DC search is one sweep with the level-shifted nets driven from the bench
+       (doc/notes/top-dc-search-gmin.md), and the clock of the start-up transient is a sine into the
+       controller's bridge (doc/notes/top-startup-clock-steps.md).
+     - the CPU time of each bench, printed by the clean-clone CI run (README)
+   * - 17
+     - K was 7.43, outside the specification's 5 to 6.
+     - major
+     - K = 5.71 by design behind a 0.6 Mohm gate filter, with the injector fading over about 40 us
+       (doc/notes/amp-gain-filter.md).
+     - rows current_amp_gain, stability_local and stability_global at every corner
+   * - 18
+     - The start-up bench included the stdcell netlist by an absolute path of one machine.
+     - minor
+     - Every deck includes kit files through $PDK_ROOT, and CI stops when PDK_ROOT is not set.
+     - a search of the project for absolute paths before each landing
 
 Changes to the plan
 -------------------
 
-Three figures of the plan moved during the first design, and each still needs the same review as the plan.
+These figures of the plan moved during the design, and each still needs the same review as the plan.
 
-* K is 7.43 (k1 = 2, k2 = 26/7) instead of 5.7, outside the range of 5 to 6 that the specification gives, MX and its source diode are 40u/1u in weak inversion, and
-  the output mirror's gates sit behind a 0.3 Mohm rppd filter. With K = 5.7 the local loop had 8 degrees
-  of phase margin and the global loop peaked at -0.2 dB, because Q2's share of the pair signal reaches vref
-  through MP6 and the current amplifier (doc/notes/core-global-loop-coupling.md). MX now carries about
-  2.5 Is, and the rail current after ready is about 12 uA at typical. The gain stays on the pending list
-  (current_amp_gain) until it is back in range or the specification changes.
+* K is back at 5.71 (k1 = 2, k2 = 20/7). The output mirror's gates sit behind a 0.6 Mohm rppd filter,
+  because at K = 5.7 with 0.3 Mohm the global loop peaked at -5.4 dB and at first the local loop kept only
+  8 degrees (doc/notes/core-global-loop-coupling.md, amp-gain-filter.md). MX carries about 0.73 Is and the
+  rail current after ready is about 10.4 uA at typical. The start-up settles more slowly, in 45 to 64 us.
+* bias_ok_h is the NOR of the replica's sense node and a headroom detector that trips when the rail
+  comes within about 0.3 V of VREF, so ready falls within 3 us of VREF leaving its band when the rail
+  goes off (doc/notes/startup-rail-fall.md).
+* The DC testbenches drive the level-shifted calibration nets of brr_reference from the bench, because
+  a shifter flipping in a DC sweep stalls Newton. The trim code still passes the real trim shifters.
+* brr_cal waits 48 cycles and tracks 10 cycles a position, and ready comes at about 188 us.
+* The drawn core is judged from the project's own extracted netlist (`make pex`): Magic's C-only
+  extraction with the 118 shorted dummies dropped, selft=0 on every npn13G2 as in the schematic, and each
+  MOS given its own drawn diffusion in place of the whole net's that Magic lumps onto one device
+  (doc/notes/layout-selfheating-extracted.md, layout-mos-diffusion-lumping.md).
 * VREF sits near 2.36 V, which is where the kit's model puts the zero-TC point with Ra/Rb = 0.3.
   Reaching 2.40 V would take Ra/Rb near 0.34 and 40 mV less headroom for the current amplifier at 2.97 V.
 * Both track switches stay closed while the controller waits, so the hold caps follow VREF. Left open, the

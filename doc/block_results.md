@@ -71,7 +71,7 @@ The comparator benches set gmin to 1e-15, because the default gmin drains about 
 
 ### Settling of VREF after a swap
 
-Every swap of the load pair dips VREF (about 4 mV at typical and 12 mV at the fast corner), and VREF recovers with a time constant near 4 us. cal_settle runs three search rounds of brr_top with the round timing of brr_cal (codes 16, 15, 16, 15) and compares the held difference with the DC difference of the same code. The null shift is how far the held difference moves the zero crossing between codes 15 and 16, in mV of VREF_A - VREF_B. A gain error of the held difference does not move the null. With 8 cycles of tracking the shift was -0.37 mV at typical and -1.19 mV at the fast corner, so each position now tracks for 11 cycles.
+Every swap of the load pair dips VREF (about 4 mV at typical and 12 mV at the fast corner), and VREF recovers with a time constant near 4 us. cal_settle runs three search rounds of brr_top with the round timing of brr_cal (codes 16, 15, 16, 15) and compares the held difference with the DC difference of the same code. The null shift is how far the held difference moves the zero crossing between codes 15 and 16, in mV of VREF_A - VREF_B. A gain error of the held difference does not move the null. With 8 cycles of tracking the shift was -0.37 mV at typical and -1.19 mV at the fast corner. The table is for 11-cycle tracks. brr_cal now tracks 10 cycles a position after a 48-cycle wait, which keeps ready within 200 us while round 1 samples after the ringing of the start-up (doc/notes/cal-offset-null-gap.md), and cal_settle has not been run again at 10 cycles.
 
 | figure, 11 us tracks | bench | typical | slow | fast |
 |---|---|---|---|---|
