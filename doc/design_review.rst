@@ -70,7 +70,8 @@ of the first circuit, read from its netlists, benches and waveforms, added findi
      - major
      - The search changes control sources with alter, with no reset between steps.
      - the mc bench; two runs of the same two seeds at slow and 110 C gave the same code and VREF
-       (REPEAT_RESULT)
+       (`signoff sim --out build/repeatN signoff/broadrailref.toml mc --corner slow --samples 2 --at temp=110`
+       twice on commit e254b9e: codes 13 and 13, VREF 2.37703 and 2.36481 V in both)
    * - 11
      - No transistor run checks that the real comparator, DAC and controller null an offset, so reversed
        comparator inputs would pass every row.

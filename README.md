@@ -2,11 +2,11 @@
 
 broadrailref is a self-biased bandgap voltage reference for the 3.3 V rail (2.97 to 3.63 V, 0 to 110 C) on IHP SG13G2. It gives VREF near 2.36 V to the chip's LDOs and brown-out monitors, and at every rise of the rail it nulls the offset of its amplifier's load pair before it raises ready.
 
-The reference core does not hang from the rail. A current amplifier of gain K feeds VREF from the rail, and the core and its offset amplifier are powered from VREF itself, so the rail only sees the output resistance of one long PMOS mirror. A shunt NMOS (MX), driven by the amplifier, sinks whatever the core does not use. The amplifier has a bipolar input pair with an 8:1 area ratio, so it balances when VT ln 8 lies across R1, and the chain gives
+The reference core does not hang from the rail. A current amplifier of gain K feeds VREF from the rail, and the core and its offset amplifier are powered from VREF itself, so the rail only sees the output resistance of one long PMOS mirror. K is 5.7 by design. A shunt NMOS (MX), driven by the amplifier, sinks whatever the core does not use. The amplifier has a bipolar input pair with an 8:1 area ratio, so it balances when VT ln 8 lies across R1, and the chain gives
 
     VREF = (2 + Ra/Rb) VBE + (1 + (R2 + Rlow + Rtrim)/R1) VT ln 8
 
-with Q5 as a VBE multiplier, which puts the zero-TC point near 2.4 V. At power-up a successive-approximation controller (rtl/brr_cal.sv) swaps the amplifier's PMOS load pair, holds VREF of both positions on matched caps, and sets a 5-bit offset DAC until a StrongARM comparator sees them equal.
+with Q5 as a VBE multiplier, which puts the zero-TC point near 2.4 V. At power-up a successive-approximation controller (rtl/brr_cal.sv) swaps the amplifier's PMOS load pair, holds VREF of both positions on matched caps, and sets a 5-bit offset DAC until a StrongARM comparator sees them equal. The datasheet figures below are from transistor-level runs, with the core drawn and extracted.
 
 ```
  vdd ──┬────────────────┬─────────────────────────┐
@@ -35,10 +35,13 @@ with Q5 as a VBE multiplier, which puts the zero-TC point near 2.4 V. At power-u
 | offset DAC | netlist/brr_offset_dac.spice | five binary PMOS fingers on the load gate, each steered to load A or B |
 | comparator | netlist/brr_comparator.spice | two MIM hold caps with PMOS track switches and dummies, StrongARM and latch |
 | level shifters | netlist/brr_level_up.spice, netlist/brr_level_down.spice | 1.2 V to 3.3 V and back, no static current |
-| top level | netlist/brr_top.spice | the blocks above with 15 up-shifters and 2 down-shifters |
+| reference | netlist/brr_reference.spice | the five analog blocks and the six trim up-shifters, with the calibration controls on the 3.3 V side |
+| top level | netlist/brr_top.spice | brr_reference with the 9 calibration up-shifters and 2 down-shifters |
 | controller | rtl/brr_cal.sv | successive-approximation search, d_cosim wrapper in rtl/brr_cal_cosim.sv |
 
 The bipolar instance lists in brr_core.spice are written by scripts/gen_core_arrays.py. Every npn13G2 is its own instance, because the kit draws its mismatch once per instance.
+
+brr_core is drawn by layout/brr_core.tcl in Magic from the kit's device generators and the kit's npn13G2 cell. Q1 and Q2 form a 3x3 common centroid of 64-instance cells with Q2 in the centre, inside a ring of dummies. The load pair is interdigitated with MP6 between end dummies, and the resistors are 1u/20u rppd unit strips with dummy strips at the ends of each array. The core measures 266 x 268 um (71,454 um2), passes the kit's KLayout DRC deck with no error and matches its schematic in netgen LVS (`make layout lvs pex`, commit e254b9e). The plot in doc/plots/core_layout.png is drawn by `make plots-layout`.
 
 ## Ports
 
@@ -53,48 +56,66 @@ The bipolar instance lists in brr_core.spice are written by scripts/gen_core_arr
 | clk, rst_n | 1.2 V | in | 1 MHz clock and reset of brr_cal |
 | ready | 1.2 V | out | calibration done, from brr_cal |
 
+## Calibration
+
+brr_cal leaves reset with ready low, swap low, both holds tracking and the DAC at 16. Once bias_ok has passed its two-flop synchroniser, the controller waits 48 cycles of the 1 MHz clock, so that the ringing of the reference after the start-up hands over has died down. Each of the five rounds then tracks VREF with load A as the diode for 10 cycles, opens hold A, swaps, tracks with load B for 10 cycles, opens hold B and strobes the comparator. The bit is decided on the second edge after the strobe, and a round takes 24 cycles. After the LSB the final code is held for 8 cycles before ready rises, 176 cycles after bias_ok is synchronised, about 188 us after the start of a 10 us ramp. A fall of bias_ok at any time returns the controller to its wait with ready low.
+
+One DAC code moves 0.065% of Is from one load to the other, a step of 1.24 mV in VREF_A - VREF_B at typical, which is 0.36 sigma of the load pair. The 31 codes span 11 sigma of the pair each way.
+
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet) with the kit's models. They were printed by the clean-clone CI run of commit 5d772f5 (`bash .ci/run`, which runs `signoff run signoff/broadrailref.toml` whole, ending in SIGNOFF OPEN), whose mc bench draws 40 fixed seeds at the slow corner. The limits are the specification's, held in signoff/broadrailref.limits.toml. Where a row is taken at two temperatures or supplies, the worst value is given.
+Every figure below was printed by the clean-clone CI run of commit e254b9e (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/broadrailref.toml), with brr_core from its extracted layout and the other blocks on their schematics, unless its row says otherwise. The limits are the specification's, held in signoff/broadrailref.limits.toml, and current_amp_gain, swap_residual, offset_null and the railoff rows are the design's own, in signoff/broadrailref.toml. Where a row is taken at two temperatures, the worst value is given. The schematic column is `signoff sim --schematic signoff/broadrailref.toml BENCH --corner typical` on the same commit, with every block on its schematic (the start-up at 3.3 V and 27 C). The extracted core adds only capacitance to the schematic's devices, so the DC figures agree to the last digit printed, and the AC figures move with the wiring.
 
-| row | limit | typical | slow | fast |
-|---|---|---|---|---|
-| main_typical, VREF after ready (V) | 2.3 to 2.6 | 2.3598 | | |
-| main_corners, VREF after ready against nominal (%) | within 1.45 | +0.000 | +0.524 | -0.581 |
-| startup, from the ramp to ready and settled, 2.97 V, 0 and 110 C (us) | at most 200 | 150.5 | 151.5 | 150.5 |
-| supply_current after ready (uA) | at most 40 | 11.7 | | |
-| final DAC code of the whole-circuit search | | 15 | 15 | 15 |
-| nominal, VREF after the DC search against 2.3598 V (%) | within 0.05 | +0.004 | | |
-| mismatch_yield, 40 seeds at 2.97 V, share within 1.45% | at least 0.95 | | 1.000 at 0 C, 0.975 at 110 C | |
-| error_3sigma, same seeds, stretch (%) | within 0.6 | | 1.84 at 110 C, missed | |
-| tempco, box, 0 to 110 C at 3.3 V (ppm/C) | at most 60 | 12.7 | 15.7 | 24.6 |
-| psrr_10hz at 2.97 V (dB) | at least 60 | 66.7 | 67.2 | 63.9 |
-| psrr_10hz_stretch (dB) | at least 72 | 66.7 | 67.2 | 63.9, missed |
-| psrr_1mhz (dB) | at least 25 | 48.5 | 50.7 | 45.1 |
-| line_regulation, 2.97 to 3.63 V (mV) | at most 2 | 0.20 | 0.18 | 0.30 |
-| npn_vce, largest VCE (V) | at most 1.5 | 1.01 | 1.14 | 0.92 |
-| least VCE of Q1 (V) | | 0.96 | 1.14 | 0.61 |
-| stability_local, phase margin (deg) | at least 45 | 73.8 | 73.1 | 73.7 |
-| stability_global, peak loop gain (dB) | at most -6 | -11.7 | -11.0 | -12.4 |
-| slow_ramp_start, 1 ms ramp to 2.97 V, 0 and 110 C (%) | within 1.45 | -0.33 | +0.45 | -0.82 |
-| reset_test, unknown outputs after reset | 0 | 0 | | |
+| row | limit | typical, schematic | typical | slow | fast |
+|---|---|---|---|---|---|
+| main_typical, VREF after ready (V) | 2.3 to 2.6 | 2.3572 | 2.3572 | | |
+| main_corners, VREF after ready against nominal (%) | within 1.45 | | +0.001 | +0.478 | -0.603 |
+| startup, 10 us ramp to 2.97 V, 0 and 110 C (us) | at most 200 | | 189.4 | 189.4 | 189.3 |
+| supply_current after ready (uA) | at most 40 | 10.45 | 10.45 | | |
+| final code of the whole-circuit search, 2.97 V, 0 / 110 C | | | 16 / 16 | 17 / 15 | 15 / 15 |
+| nominal, VREF after the DC search against 2.3572 V (%) | within 0.05 | +0.001 | +0.001 | | |
+| mismatch_yield, 40 seeds at 2.97 V, share within 1.45% | at least 0.95 | | | 1.000 at 0 C, 0.975 at 110 C | |
+| error_3sigma, same seeds, stretch (%) | within 0.6 | | | 1.82 at 110 C, missed | |
+| tempco, box, 0 to 110 C at 3.3 V (ppm/C) | at most 60 | 14.8 | 14.8 | 13.0 | 27.2 |
+| psrr_10hz at 2.97 V (dB) | at least 60 | 67.0 | 67.0 | 67.5 | 64.3 |
+| psrr_10hz_stretch (dB) | at least 72 | | 67.0 | 67.5 | 64.3, missed |
+| psrr_1mhz (dB) | at least 25 | 56.1 | 54.2 | 51.0 | 53.5 |
+| line_regulation, 2.97 to 3.63 V (mV) | at most 2 | 0.19 | 0.19 | 0.17 | 0.28 |
+| npn_vce, largest VCE (V) | at most 1.5 | 1.00 | 1.00 | 1.06 | 0.90 |
+| stability_local, phase margin (deg) | at least 45 | 77.6 | 76.5 | 73.3 | 78.7 |
+| stability_global, peak loop gain (dB) | at most -6 | -8.7 | -8.3 | -7.6 | -9.0 |
+| slow_ramp_start, 1 ms ramp to 2.97 V, 0 and 110 C (%) | within 1.45 | | -0.13 | +0.64 | -0.62 |
+| reset_test, unknown outputs after reset | 0 | 0 | | | |
+| current_amp_gain, K | 5 to 6 | 5.78 | 5.78 | 5.77 | 5.79 |
+| swap_residual, sigma of VREF_A - VREF_B after calibration, 40 seeds (mV) | at most 1.68 | | | 0.35 at 0 C, 0.44 at 110 C | |
+| offset_null, planted offsets, transient against DC code (steps) | at most 1 | | 2, missed | | |
+| railoff_ready_delay, VREF out of band to ready low (us) | at most 5 | | 2.77 | 2.49 | 2.28 |
+| railoff_ready_low, samples with ready high while the rail is down | 0 | | 0 | 0 | 0 |
+| railoff_code, second calibration against the first (steps) | at most 1 | | 0 | 0 | 0 |
+| core_vref, VREF at the operating point, signoff/core.toml (V) | 2.3 to 2.6 | | 2.3566 | 2.3691 | 2.3423 |
 
-An earlier run of slow_ramp_start at slow and 0 C stopped with "Timestep too small" in the middle of the ramp. The bench now holds the step to 0.5 us (doc/notes/top-slowramp-timestep.md).
+The signoff/core.toml run ended SIGNOFF PASS, with zero DRC errors and an LVS match, and signoff/broadrailref.toml ended SIGNOFF OPEN, with every miss on the pending list. The CI run took 10 min 2 s on 8 cores and 57.2 CPU-minutes (56 min 44 s user, 31 s sys).
 
-The mismatch figures are VREF after the DC offset search of the mc bench, which applies the code that the search picks. Over the 80 seeds the search ended at 14, 15 or 16, so the load pair's own offset is small against one DAC step, and the spread after calibration comes from the bipolar pair and the resistors. The typical start-up transient (3.3 V, 27 C, schematic) is plotted in doc/plots/startup_typical.png. The plot was drawn by scripts/plot_startup.py from a run of the same start-up deck made before the 3.3 V control nets got their 10 fF wire loads, and `make plots` draws it again. The block figures are in doc/block_results.md.
+The typical start-up transient is plotted in doc/plots/startup_typical.png, drawn by scripts/plot_startup.py from a run of the start-up deck of the first circuit (K = 7.43, 8-cycle tracks). It has not been drawn again, and `make plots` repeats it on the present circuit. The block figures are in doc/block_results.md.
 
-Rows not met yet, and parts not built yet, are listed in signoff/pending. They are the model rows, the calibration bench around the model, the OpenROAD flow rows, the drawn core with its extraction, and the layout, logic and model faults.
+### What the calibration removes
+
+Over the 40 seeds of mismatch_yield (extracted core, same CI run) the search takes the sigma of VREF_A - VREF_B from 3.36 to 0.35 mV at 0 C and from 3.39 to 0.44 mV at 110 C, so it nulls the load pair as it should. VREF itself moves much less: its sigma is 6.78 mV before and 6.72 mV after calibration at 0 C, and 9.40 and 9.34 mV at 110 C. The load pair is a small part of VREF's spread. The block runs of doc/block_results.md (spread_budget, schematic, 40 seeds at slow) give the budget by source: the bipolar pair Q1/Q2 4.9 mV at 0 C and 6.8 mV at 110 C, Q4 and Q5 1.4 and 2.0 mV, the resistor ratios 1.4 and 2.0 mV, and the load pair 1.5 mV before calibration and 0.2 mV after. The bipolar pair alone therefore sets the yield. mismatch_yield keeps 39 of 40 at 110 C, with a mean of +0.62% and a sigma of 0.40%. Twice the instances in Q1 and Q2 would put the band edge about 3 sigma away, but would cost every whole-circuit run 1.5 to 2 times its CPU time and the core its layout, and this version keeps 64 instances a cell.
+
+The whole-circuit search does not yet land within one step of the DC search. With load offsets planted in copies of the core (offset_null) it ends one or two codes high, and in the start-up runs it ended at 17 where the DC search gives 15 at slow and 0 C. doc/notes/cal-offset-null-gap.md records three attempts. The comparator's own offset, 0.68 mV sigma (cmp_offset), is also larger than a quarter step, so the comparator budget is open (doc/block_results.md, doc/notes/cmp-offset-budget.md).
+
+Rows not met yet, and parts not built yet, are listed in signoff/pending. They are the model rows, the calibration bench around the model, the OpenROAD flow rows, offset_null, the logic and model faults, and the comparator budget.
 
 ## Use
 
-The project needs ngspice 45 with its XSPICE code models and Icarus support, Icarus Verilog, Yosys, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+The project needs ngspice 45 with its XSPICE code models and Icarus support, Icarus Verilog, Yosys, Magic, Netgen, KLayout with a Python that has its klayout module in PYTHON_EXE, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 One command runs the typical start-up transient, and one passes the tests:
 
     make tran CORNER=typical
     make test
 
-`make test` builds the controller for d_cosim, runs the controller's Icarus tests and the Yosys latch check, and then runs `signoff run signoff/broadrailref.toml` whole. CI runs the same through `.ci/run`.
+`make test` builds the controller for d_cosim, runs the controller's Icarus tests, the Yosys latch check and the tests of the rule script, draws, checks and extracts the core, measures two of the kit's rules on it (scripts/check_rules.py), and then runs `signoff run` whole on signoff/core.toml and signoff/broadrailref.toml. CI runs the same through `.ci/run`.
 
 Other targets while designing:
 
@@ -103,11 +124,15 @@ Other targets while designing:
 | `make tran CORNER=slow VDD=2.97 TEMP=0` | start-up and calibration of the whole circuit with the controller in d_cosim |
 | `make mc SEEDS=40 VDD=2.97` | the DC offset search at the slow corner for each seed, with VREF before and after |
 | `make psrr CORNER=fast` | rejection from 1 Hz to 10 MHz into 10 pF |
-| `make tempco`, `make line`, `make headroom`, `make stability`, `make slowramp` | one bench at CORNER |
+| `make tempco`, `line`, `headroom`, `stability`, `slowramp`, `gain`, `railoff`, `offset_null` | one bench at CORNER |
+| `make layout lvs pex` | the core's GDS, Magic and KLayout DRC, netgen LVS and C-only extraction into build/layout/ |
+| `make plots-layout`, `make check-rules` | the layout plot, and the LU.b and wide-metal spacing figures of the core |
 | `make logic` | the controller's Icarus tests and the latch check |
 
 ## Verification
 
-The benches in benches/ are plain ngspice decks, one for each group of rows, judged by `signoff run` from signoff/broadrailref.toml, which includes the locked limits in signoff/broadrailref.limits.toml. The DC benches (mc, tempco, headroom) run the offset search themselves in .control, changing the control sources with `alter` and keeping the operating point from step to step. The start-up bench runs the whole circuit on transistors with brr_cal in d_cosim behind kit stdcell buffers on vdd_logic. Rows and parts that are not met or not built yet are listed in signoff/pending with the reason.
+The benches in benches/ are plain ngspice decks or short scripts, judged by `signoff run` from signoff/broadrailref.toml, which includes the locked limits in signoff/broadrailref.limits.toml. The DC benches (mc, tempco, headroom, psrr, line, gain, stability and the core bench) instance brr_reference and drive its level-shifted calibration nets from benches/brr_search_drive.spice. The offset search (benches/brr_search.spice) is one DC sweep through every code in both load positions, each point starting from the last, and the successive approximation is read from that table. Only its first point solves afresh. The whole-circuit benches (startup, railoff, offset_null) run brr_top with brr_cal in d_cosim behind kit stdcell buffers on vdd_logic, and the controller's clock is a sine into its bridge (doc/notes/top-startup-clock-steps.md).
 
-The design review of the plan is kept in doc/design_review.rst, and design failures met on the way are in doc/notes/.
+signoff/core.toml holds the drawn core to DRC, LVS and the core_vref row, and plants one layout fault (an R1 strip wired into R2), which LVS catches. signoff/broadrailref.toml plants one circuit fault (the trim levels taken from the wrong shifter outputs), which the nominal row catches.
+
+The design review is kept in doc/design_review.rst, and design failures met on the way are in doc/notes/.
