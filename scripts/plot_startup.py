@@ -58,7 +58,7 @@ def main(source, target):
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="lower right")
 
-    figure.suptitle("Start-up and calibration, typical corner, schematic")
+    figure.suptitle("Start-up and calibration, typical corner, extracted core")
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

@@ -96,7 +96,7 @@ Every figure below was printed by the clean-clone CI run of commit e254b9e (`bas
 
 The signoff/core.toml run ended SIGNOFF PASS, with zero DRC errors and an LVS match, and signoff/broadrailref.toml ended SIGNOFF OPEN, with every miss on the pending list. The CI run took 10 min 2 s on 8 cores and 57.2 CPU-minutes (56 min 44 s user, 31 s sys).
 
-The typical start-up transient is plotted in doc/plots/startup_typical.png, drawn by scripts/plot_startup.py from a run of the start-up deck of the first circuit (K = 7.43, 8-cycle tracks). It has not been drawn again, and `make plots` repeats it on the present circuit. The block figures are in doc/block_results.md.
+The typical start-up transient at 3.3 V and 27 C is plotted in doc/plots/startup_typical.png, drawn by scripts/plot_startup.py from `make plots` on commit 1100b6b (extracted core, the other blocks on their schematics). It shows the ringing of about 40 mV after the start-up hands over, which has died down to a few mV when round 1 samples at about 70 us. The block figures are in doc/block_results.md.
 
 ### What the calibration removes
 
