@@ -46,18 +46,20 @@ Rst_hb st_hb_s strobe_hb 1k
 * the next. The default 63 is code 16 with swap low. Every floor() is taken half
 * a step away from its edge, so that a step a few microvolts off its integer
 * during Newton iterations never flips a bit.
+.func step_bit(s, w) = floor((s + 0.5)/w) - 2*floor((s + 0.5)/(2*w))
+.func gray_bit(s, w) = abs(step_bit(s, w) - step_bit(s, 2*w))
 Vstep step vss 63
-Bswap_h swap_h_s vss v = v(vdd)*abs((floor((v(step) + 0.5)/1) - 2*floor((v(step) + 0.5)/2)) - (floor((v(step) + 0.5)/2) - 2*floor((v(step) + 0.5)/4)))
+Bswap_h swap_h_s vss v = v(vdd)*gray_bit(v(step), 1)
 Bswap_hb swap_hb_s vss v = v(vdd) - v(swap_h_s)
-Bd0_h d0_h_s vss v = v(vdd)*abs((floor((v(step) + 0.5)/2) - 2*floor((v(step) + 0.5)/4)) - (floor((v(step) + 0.5)/4) - 2*floor((v(step) + 0.5)/8)))
+Bd0_h d0_h_s vss v = v(vdd)*gray_bit(v(step), 2)
 Bd0_hb d0_hb_s vss v = v(vdd) - v(d0_h_s)
-Bd1_h d1_h_s vss v = v(vdd)*abs((floor((v(step) + 0.5)/4) - 2*floor((v(step) + 0.5)/8)) - (floor((v(step) + 0.5)/8) - 2*floor((v(step) + 0.5)/16)))
+Bd1_h d1_h_s vss v = v(vdd)*gray_bit(v(step), 4)
 Bd1_hb d1_hb_s vss v = v(vdd) - v(d1_h_s)
-Bd2_h d2_h_s vss v = v(vdd)*abs((floor((v(step) + 0.5)/8) - 2*floor((v(step) + 0.5)/16)) - (floor((v(step) + 0.5)/16) - 2*floor((v(step) + 0.5)/32)))
+Bd2_h d2_h_s vss v = v(vdd)*gray_bit(v(step), 8)
 Bd2_hb d2_hb_s vss v = v(vdd) - v(d2_h_s)
-Bd3_h d3_h_s vss v = v(vdd)*abs((floor((v(step) + 0.5)/16) - 2*floor((v(step) + 0.5)/32)) - (floor((v(step) + 0.5)/32) - 2*floor((v(step) + 0.5)/64)))
+Bd3_h d3_h_s vss v = v(vdd)*gray_bit(v(step), 16)
 Bd3_hb d3_hb_s vss v = v(vdd) - v(d3_h_s)
-Bd4_h d4_h_s vss v = v(vdd)*(floor((v(step) + 0.5)/32) - 2*floor((v(step) + 0.5)/64))
+Bd4_h d4_h_s vss v = v(vdd)*step_bit(v(step), 32)
 Bd4_hb d4_hb_s vss v = v(vdd) - v(d4_h_s)
 Rswap_h swap_h_s swap_h 1k
 Rswap_hb swap_hb_s swap_hb 1k
