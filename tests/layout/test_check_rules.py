@@ -51,33 +51,27 @@ class CheckRules(unittest.TestCase):
         self.assertEqual(code, 1, out)
         self.assertIn("violations: LU.b", out)
 
-    def test_metal1_wide_space(self):
-        self.assertEqual(self.run_on(lines((8, 0), 0.5, 0.25, 5.0))[0], 0)
-        code, out = self.run_on(lines((8, 0), 0.5, 0.2, 5.0))
+    def check_space_rule(self, layer, width, legal, illegal, run, rule, **shape):
+        self.assertEqual(self.run_on(lines(layer, width, legal, run, **shape))[0], 0)
+        code, out = self.run_on(lines(layer, width, illegal, run, **shape))
         self.assertEqual(code, 1, out)
-        self.assertIn("M1.e", out.split("violations:")[-1])
+        self.assertIn(rule, out.split("violations:")[-1])
+
+    def test_metal1_wide_space(self):
+        self.check_space_rule((8, 0), 0.5, 0.25, 0.2, 5.0, "M1.e")
 
     def test_metal1_short_run_passes(self):
         # 0.2 um beside a wide line is fine when the common run is under 1 um
         self.assertEqual(self.run_on(lines((8, 0), 0.5, 0.2, 0.8))[0], 0)
 
     def test_metal3_wide_space(self):
-        self.assertEqual(self.run_on(lines((30, 0), 0.5, 0.25, 5.0))[0], 0)
-        code, out = self.run_on(lines((30, 0), 0.5, 0.22, 5.0))
-        self.assertEqual(code, 1, out)
-        self.assertIn("M3.e", out.split("violations:")[-1])
+        self.check_space_rule((30, 0), 0.5, 0.25, 0.22, 5.0, "M3.e")
 
     def test_metal2_very_wide_space(self):
-        self.assertEqual(self.run_on(lines((10, 0), 12.0, 0.65, 12.0))[0], 0)
-        code, out = self.run_on(lines((10, 0), 12.0, 0.5, 12.0))
-        self.assertEqual(code, 1, out)
-        self.assertIn("M2.f", out.split("violations:")[-1])
+        self.check_space_rule((10, 0), 12.0, 0.65, 0.5, 12.0, "M2.f")
 
     def test_topmetal2_space(self):
-        self.assertEqual(self.run_on(lines((134, 0), 6.0, 5.5, 60.0, narrow=2.0))[0], 0)
-        code, out = self.run_on(lines((134, 0), 6.0, 4.0, 60.0, narrow=2.0))
-        self.assertEqual(code, 1, out)
-        self.assertIn("TM2.bR", out.split("violations:")[-1])
+        self.check_space_rule((134, 0), 6.0, 5.5, 4.0, 60.0, "TM2.bR", narrow=2.0)
 
     def test_missing_input(self):
         result = subprocess.run([sys.executable, SCRIPT, "/nonexistent/nokit.gds"],
