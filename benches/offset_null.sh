@@ -24,8 +24,8 @@ fi
 # than A, so its factors are smaller.
 cases="a_quarter:la:1.05 a_half:la:1.08 b_quarter:lb:1.04 b_half:lb:1.065"
 
-# ready comes near 186 us at typical
-tstop=200u
+# ready comes near 171 us at typical
+tstop=185u
 
 for entry in $cases; do
     name=${entry%%:*}

@@ -4,7 +4,7 @@ broadrailref railoff: rail up, calibration, rail off for 100 us and up again, lo
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * rail: ramp up, fall once ready has risen, 100 us at 0 V, ramp up again
-* The first ready comes at about 186 us with brr_cal's 56-cycle wait and 22-cycle
+* The first ready comes at 171 to 184 us with brr_cal's 40-cycle wait and 22-cycle
 * rounds, so the fall at 200 us must move with the controller's timing. The fall
 * takes one ramp time.
 .param tfall = 200u

@@ -78,7 +78,7 @@ of the first circuit, read from its netlists, benches and waveforms, added findi
      - major
      - The offset_null bench plants load offsets of both signs in copies of the core and compares brr_cal's
        final code in the whole circuit with the DC search on the same copy.
-     - row offset_null, pending at 2 steps against 1 after three attempts (doc/notes/cal-offset-null-gap.md)
+     - row offset_null, met at 1 step after a fourth attempt (doc/notes/cal-offset-null-gap.md)
    * - 12
      - With a single down-shifting inverter, bias_ok reads high when the rail is off, and ready follows.
      - major
@@ -105,9 +105,12 @@ of the first circuit, read from its netlists, benches and waveforms, added findi
    * - 15
      - VREF still moved 2.5 mV/us as hold A opened in round 3.
      - major
-     - Each position tracks 10 cycles in place of 8, and round 1 waits 48 cycles in place of 32 for the
-       ringing of the start-up to die down.
-     - the slope figures of the startup bench; the cal_settle block bench
+     - The swap buses of the drawn core sit between static trim buses, which removed a 23.6 fF coupling
+       from swap_h into lb (doc/notes/layout-swap-bus-coupling.md), and the Miller cap is 1.7 pF, which
+       triples the local loop's crossover (doc/notes/core-miller-settling.md). Each position tracks
+       9 cycles and round 1 waits 40.
+     - the slope figures of the startup bench; row offset_null; the cal_settle block bench on the
+       extracted core
    * - 16
      - CI cost 413 CPU-minutes, because every op of the DC search fell back to gmin stepping and every
        start-up transient took 34,000 steps.
@@ -142,7 +145,9 @@ These figures of the plan moved during the design, and each still needs the same
   goes off (doc/notes/startup-rail-fall.md).
 * The DC testbenches drive the level-shifted calibration nets of brr_reference from the bench, because
   a shifter flipping in a DC sweep stalls Newton. The trim code still passes the real trim shifters.
-* brr_cal waits 48 cycles and tracks 10 cycles a position, and ready comes at about 188 us.
+* brr_cal waits 40 cycles and tracks 9 cycles a position, and ready comes at 171 to 184 us.
+* The Miller cap is 1.7 pF in place of about 5 pF. The local loop crosses over at 73 to 106 kHz with
+  60 to 67 degrees of margin on the schematic, where 5 pF gave 35 kHz and a 4.5 us tail after every swap.
 * The drawn core is judged from the project's own extracted netlist (`make pex`): Magic's C-only
   extraction with the 118 shorted dummies dropped, selft=0 on every npn13G2 as in the schematic, and each
   MOS given its own drawn diffusion in place of the whole net's that Magic lumps onto one device

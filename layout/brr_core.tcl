@@ -56,8 +56,10 @@ proc vline {x y1 y2 {width 0.4}} {
 }
 
 # channel of Metal4 buses above the bipolar array, one a net
+# Static trim lines flank the swap buses, because 23 fF from swap_h along lb
+# kicked the diode node at every swap and shifted the held difference by 1.4 mV.
 set nets {vss tail x b1 lg b2 vref chain b5 e5 n4 tr6 tr5 tr4 tr3 tr2 tr1 isense la lb
-          swap_h swap_hb t0b t1b t2b t3b t4b t5b xs}
+          t0b t1b t2b t3b swap_h swap_hb t4b t5b xs}
 set ports {vref chain vss isense x lg la lb swap_h swap_hb t0b t1b t2b t3b t4b t5b}
 set px 5.8
 set py 6.21
@@ -466,27 +468,33 @@ drop vss [lindex $taps 0] [expr {$yn - 0.3}]
 set nright [expr {[lindex $taps end] + 0.6}]
 
 # ----------------------------------------------------------------------------
-# Miller cap, 58u x 58u, top plate on x and bottom plate on vref
+# Miller cap, 34u x 34u, top plate on x and bottom plate on vref
+# The left and bottom edges stay where the drops below expect them.
+set cm_side 34
+set cm_half [expr {$cm_side / 2.0}]
 
 load brr_cmim
 box 0 0 0 0
-sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 58 l 58}]
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $cm_side l $cm_side]]
 load brr_core
-set xc [expr {$nright + 33.0}]
-set yc [expr {$yt2 + 32.0}]
+set xc [expr {$nright + 4.0 + $cm_half}]
+set yc [expr {$yt2 + 3.0 + $cm_half}]
 getcell brr_cmim child 0 0 parent $xc $yc
+set yedge [expr {$yc - $cm_half}]
+
 # top plate through TopVia1 to a Metal5 island below the cap
-set xt [expr {$xc - 20.0}]
-rect metal6 [expr {$xt - 0.9}] [expr {$yc - 28.0}] [expr {$xt + 0.9}] [expr {$yc - 31.9}]
-rect via5 [expr {$xt - 0.65}] [expr {$yc - 31.9}] [expr {$xt + 0.65}] [expr {$yc - 30.6}]
-rect metal5 [expr {$xt - 0.65}] [expr {$yc - 33.2}] [expr {$xt + 0.65}] [expr {$yc - 30.6}]
-via {via4 via3} $xt [expr {$yc - 32.8}]
-drop x $xt [expr {$yc - 32.8}]
+set xt [expr {$xc - $cm_half + 9.0}]
+rect metal6 [expr {$xt - 0.9}] [expr {$yedge + 1.0}] [expr {$xt + 0.9}] [expr {$yedge - 2.9}]
+rect via5 [expr {$xt - 0.65}] [expr {$yedge - 2.9}] [expr {$xt + 0.65}] [expr {$yedge - 1.6}]
+rect metal5 [expr {$xt - 0.65}] [expr {$yedge - 4.2}] [expr {$xt + 0.65}] [expr {$yedge - 1.6}]
+via {via4 via3} $xt [expr {$yedge - 3.8}]
+drop x $xt [expr {$yedge - 3.8}]
+
 # bottom plate
-set xb [expr {$xc + 20.0}]
-rect metal5 [expr {$xb - 0.5}] [expr {$yc - 31.2}] [expr {$xb + 0.5}] [expr {$yc - 29.6}]
-via {via4 via3} $xb [expr {$yc - 30.8}]
-drop vref $xb [expr {$yc - 30.8}]
+set xb [expr {$xc + $cm_half - 9.0}]
+rect metal5 [expr {$xb - 0.5}] [expr {$yedge - 2.2}] [expr {$xb + 0.5}] [expr {$yedge - 0.6}]
+via {via4 via3} $xb [expr {$yedge - 1.8}]
+drop vref $xb [expr {$yedge - 1.8}]
 
 # ----------------------------------------------------------------------------
 # Q3, Q4 and Q5, drawn last to fit their drops between the others

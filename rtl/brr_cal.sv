@@ -1,9 +1,9 @@
 // Calibration controller for the offset of the bandgap load pair. Once bias_ok
-// has been high for 48 cycles, a successive-approximation search sets dac[4:0]
-// from the MSB, each round tracking VREF in load position A and then B for 10
+// has been high for 40 cycles, a successive-approximation search sets dac[4:0]
+// from the MSB, each round tracking VREF in load position A and then B for 9
 // cycles each before one strobe of the comparator, and keeps the trial bit when
 // decision is high. The final code is held for 8 cycles before ready is asserted,
-// 176 cycles after bias_ok is synchronised, and a fall of bias_ok at any time
+// 158 cycles after bias_ok is synchronised, and a fall of bias_ok at any time
 // returns every output to its idle value, so each rise of the rail recalibrates.
 // Both track switches stay closed while idle and during the wait, so the hold
 // caps follow VREF and the first sample draws no charge from it.
@@ -25,20 +25,19 @@ module brr_cal (
 
     localparam logic [4:0] DAC_MID = 5'd16;
 
-    // The reference still rings after the start-up hands over (about 25 mV, with
-    // a period near 40 us at typical), so the first round waits 48 cycles. Within
-    // the 200 us of start-up that costs one cycle of each track phase.
-    localparam logic [5:0] SETTLE_LAST = 6'd47;
+    // VREF can still overshoot the band after the start-up hands over, so the
+    // first round waits 40 cycles.
+    localparam logic [5:0] SETTLE_LAST = 6'd39;
 
     // count on the edge where each output of a round changes
-    // Each position tracks for 10 cycles. VREF dips by up to 12 mV at a swap and
-    // recovers with a time constant near 4 us at the fast corner.
-    localparam logic [5:0] TRACK_A_END = 6'd9;
-    localparam logic [5:0] TRACK_B_START = 6'd10;
-    localparam logic [5:0] TRACK_B_END = 6'd20;
-    localparam logic [5:0] STROBE_START = 6'd21;
-    localparam logic [5:0] STROBE_END = 6'd22;
-    localparam logic [5:0] ROUND_LAST = 6'd23;
+    // Each position tracks for 9 cycles. VREF dips by up to 18 mV at a swap and
+    // recovers with a time constant near 2 us.
+    localparam logic [5:0] TRACK_A_END = 6'd8;
+    localparam logic [5:0] TRACK_B_START = 6'd9;
+    localparam logic [5:0] TRACK_B_END = 6'd18;
+    localparam logic [5:0] STROBE_START = 6'd19;
+    localparam logic [5:0] STROBE_END = 6'd20;
+    localparam logic [5:0] ROUND_LAST = 6'd21;
     localparam logic [5:0] FINAL_LAST = 6'd7;
 
     typedef enum logic [2:0] {

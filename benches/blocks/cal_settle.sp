@@ -6,7 +6,7 @@
 * round timing of brr_cal: swap low and the new code at the round start, hold A
 * opens tr later, swap high one cycle after that, hold B opens tr after the swap,
 * strobe one cycle later, next round 2 tr + 4 us after the last
-.param tr = 11u
+.param tr = 9u
 .param r1 = 1u
 .param r2 = {r1 + 2*tr + 4u}
 .param r3 = {r2 + 2*tr + 4u}
@@ -68,7 +68,7 @@ Xtop vdd 0 vdd_logic vref trim0 trim1 trim2 trim3 trim4 trim5 swap track_a track
 
 .control
 * the same timing as the .param lines
-let tr = 11e-6
+let tr = 9e-6
 let r1 = 1e-6
 let r2 = r1 + 2*tr + 4e-6
 let r3 = r2 + 2*tr + 4e-6
@@ -81,12 +81,12 @@ let ta_late = r3 + tr - 0.1e-6
 let tb_early = r3 + 2*tr + 0.7e-6
 let tb_late = r3 + 2*tr + 0.9e-6
 tran 10n $&tend
-meas tran ha1 find v(xtop.xcmp.ha) at=$&th1
-meas tran hb1 find v(xtop.xcmp.hb) at=$&th1
-meas tran ha2 find v(xtop.xcmp.ha) at=$&th2
-meas tran hb2 find v(xtop.xcmp.hb) at=$&th2
-meas tran ha3 find v(xtop.xcmp.ha) at=$&th3
-meas tran hb3 find v(xtop.xcmp.hb) at=$&th3
+meas tran ha1 find v(xtop.xref.xcmp.ha) at=$&th1
+meas tran hb1 find v(xtop.xref.xcmp.hb) at=$&th1
+meas tran ha2 find v(xtop.xref.xcmp.ha) at=$&th2
+meas tran hb2 find v(xtop.xref.xcmp.hb) at=$&th2
+meas tran ha3 find v(xtop.xref.xcmp.ha) at=$&th3
+meas tran hb3 find v(xtop.xref.xcmp.hb) at=$&th3
 meas tran va_early find v(vref) at=$&ta_early
 meas tran va_late find v(vref) at=$&ta_late
 meas tran vb_early find v(vref) at=$&tb_early

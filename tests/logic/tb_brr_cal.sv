@@ -5,9 +5,9 @@
 module tb_brr_cal;
 
     localparam real PERIOD = 1000.0;
-    localparam int SETTLE_EDGES = 50;
-    localparam int ROUND_EDGES = 24;
-    localparam int READY_EDGE = 179;
+    localparam int SETTLE_EDGES = 42;
+    localparam int ROUND_EDGES = 22;
+    localparam int READY_EDGE = 161;
     localparam int RANDOM_CASES = 16;
 
     logic       clk = 1'b0;
@@ -69,11 +69,11 @@ module tb_brr_cal;
         if (edge_index >= READY_EDGE) return 5'b10000;
         if (edge_index >= SETTLE_EDGES + 1 + 5 * ROUND_EDGES) return 5'b00000;
         phase = (edge_index - SETTLE_EDGES - 1) % ROUND_EDGES;
-        if (phase < 10) return 5'b00100;
-        if (phase == 10) return 5'b00000;
-        if (phase < 21) return 5'b01010;
-        if (phase == 21) return 5'b01000;
-        if (phase == 22) return 5'b01001;
+        if (phase < 9) return 5'b00100;
+        if (phase == 9) return 5'b00000;
+        if (phase < 19) return 5'b01010;
+        if (phase == 19) return 5'b01000;
+        if (phase == 20) return 5'b01001;
         return 5'b01000;
     endfunction
 

@@ -58,7 +58,7 @@ brr_core is drawn by layout/brr_core.tcl in Magic from the kit's device generato
 
 ## Calibration
 
-brr_cal leaves reset with ready low, swap low, both holds tracking and the DAC at 16. Once bias_ok has passed its two-flop synchroniser, the controller waits 48 cycles of the 1 MHz clock, so that the ringing of the reference after the start-up hands over has died down. Each of the five rounds then tracks VREF with load A as the diode for 10 cycles, opens hold A, swaps, tracks with load B for 10 cycles, opens hold B and strobes the comparator. The bit is decided on the second edge after the strobe, and a round takes 24 cycles. After the LSB the final code is held for 8 cycles before ready rises, 176 cycles after bias_ok is synchronised, about 188 us after the start of a 10 us ramp. A fall of bias_ok at any time returns the controller to its wait with ready low.
+brr_cal leaves reset with ready low, swap low, both holds tracking and the DAC at 16. Once bias_ok has passed its two-flop synchroniser, the controller waits 40 cycles of the 1 MHz clock, so that any overshoot of the reference after the start-up hands over has died down. Each of the five rounds then tracks VREF with load A as the diode for 9 cycles, opens hold A, swaps, tracks with load B for 9 cycles, opens hold B and strobes the comparator. The bit is decided on the second edge after the strobe, and a round takes 22 cycles. After the LSB the final code is held for 8 cycles before ready rises, 158 cycles after bias_ok is synchronised, about 171 us after the start of a 10 us ramp at typical. A fall of bias_ok at any time returns the controller to its wait with ready low.
 
 One DAC code moves 0.065% of Is from one load to the other, a step of 1.24 mV in VREF_A - VREF_B at typical, which is 0.36 sigma of the load pair. The 31 codes span 11 sigma of the pair each way.
 
