@@ -64,47 +64,47 @@ One DAC code moves 0.065% of Is from one load to the other, a step of 1.24 mV in
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of commit e254b9e (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/broadrailref.toml), with brr_core from its extracted layout and the other blocks on their schematics, unless its row says otherwise. The limits are the specification's, held in signoff/broadrailref.limits.toml, and current_amp_gain, swap_residual, offset_null and the railoff rows are the design's own, in signoff/broadrailref.toml. Where a row is taken at two temperatures, the worst value is given. The schematic column is `signoff sim --schematic signoff/broadrailref.toml BENCH --corner typical` on the same commit, with every block on its schematic (the start-up at 3.3 V and 27 C). The extracted core adds only capacitance to the schematic's devices, so the DC figures agree to the last digit printed, and the AC figures move with the wiring.
+Every figure below was printed by the clean-clone CI run of commit 96078a3 (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/broadrailref.toml), with brr_core from its extracted layout and the other blocks on their schematics, unless its row says otherwise. The limits are the specification's, held in signoff/broadrailref.limits.toml, and current_amp_gain, swap_residual, offset_null and the railoff rows are the design's own, in signoff/broadrailref.toml. Where a row is taken at two temperatures, the worst value is given. The schematic column is `signoff sim --schematic signoff/broadrailref.toml BENCH --corner typical` on the same commit, with every block on its schematic (the start-up at 3.3 V and 27 C). The extracted core adds only capacitance to the schematic's devices, so the DC figures agree to the last digit printed, and the AC figures move with the wiring.
 
 | row | limit | typical, schematic | typical | slow | fast |
 |---|---|---|---|---|---|
 | main_typical, VREF after ready (V) | 2.3 to 2.6 | 2.3572 | 2.3572 | | |
-| main_corners, VREF after ready against nominal (%) | within 1.45 | | +0.001 | +0.478 | -0.603 |
-| startup, 10 us ramp to 2.97 V, 0 and 110 C (us) | at most 200 | | 189.4 | 189.4 | 189.3 |
+| main_corners, VREF after ready against nominal (%) | within 1.45 | | +0.001 | +0.529 | -0.603 |
+| startup, 10 us ramp to 2.97 V, 0 and 110 C (us) | at most 200 | 171.3 at 3.3 V, 27 C | 181.3 | 184.4 | 179.4 |
 | supply_current after ready (uA) | at most 40 | 10.45 | 10.45 | | |
-| final code of the whole-circuit search, 2.97 V, 0 / 110 C | | | 16 / 16 | 17 / 15 | 15 / 15 |
+| final code of the whole-circuit search, 2.97 V, 0 / 110 C | | | 15 / 15 | 15 / 15 | 15 / 15 |
 | nominal, VREF after the DC search against 2.3572 V (%) | within 0.05 | +0.001 | +0.001 | | |
 | mismatch_yield, 40 seeds at 2.97 V, share within 1.45% | at least 0.95 | | | 1.000 at 0 C, 0.975 at 110 C | |
-| error_3sigma, same seeds, stretch (%) | within 0.6 | | | 1.82 at 110 C, missed | |
+| error_3sigma, same seeds, stretch (%) | within 0.6 | | | 1.95 at 110 C, missed | |
 | tempco, box, 0 to 110 C at 3.3 V (ppm/C) | at most 60 | 14.8 | 14.8 | 13.0 | 27.2 |
 | psrr_10hz at 2.97 V (dB) | at least 60 | 67.0 | 67.0 | 67.5 | 64.3 |
 | psrr_10hz_stretch (dB) | at least 72 | | 67.0 | 67.5 | 64.3, missed |
-| psrr_1mhz (dB) | at least 25 | 56.1 | 54.2 | 51.0 | 53.5 |
+| psrr_1mhz (dB) | at least 25 | 49.9 | 48.7 | 47.0 | 48.9 |
 | line_regulation, 2.97 to 3.63 V (mV) | at most 2 | 0.19 | 0.19 | 0.17 | 0.28 |
 | npn_vce, largest VCE (V) | at most 1.5 | 1.00 | 1.00 | 1.06 | 0.90 |
-| stability_local, phase margin (deg) | at least 45 | 77.6 | 76.5 | 73.3 | 78.7 |
-| stability_global, peak loop gain (dB) | at most -6 | -8.7 | -8.3 | -7.6 | -9.0 |
+| stability_local, phase margin (deg) | at least 45 | 63.7 | 66.0 | 69.1 | 62.9 |
+| stability_global, peak loop gain (dB) | at most -6 | -11.3 | -10.6 | -9.9 | -11.2 |
 | slow_ramp_start, 1 ms ramp to 2.97 V, 0 and 110 C (%) | within 1.45 | | -0.13 | +0.64 | -0.62 |
 | reset_test, unknown outputs after reset | 0 | 0 | | | |
 | current_amp_gain, K | 5 to 6 | 5.78 | 5.78 | 5.77 | 5.79 |
 | swap_residual, sigma of VREF_A - VREF_B after calibration, 40 seeds (mV) | at most 1.68 | | | 0.35 at 0 C, 0.44 at 110 C | |
-| offset_null, planted offsets, transient against DC code (steps) | at most 1 | | 2, missed | | |
-| railoff_ready_delay, VREF out of band to ready low (us) | at most 5 | | 2.77 | 2.49 | 2.28 |
+| offset_null, planted offsets, transient against DC code (steps) | at most 1 | | 1 | | |
+| railoff_ready_delay, VREF out of band to ready low (us) | at most 5 | | 2.86 | 2.50 | 2.29 |
 | railoff_ready_low, samples with ready high while the rail is down | 0 | | 0 | 0 | 0 |
 | railoff_code, second calibration against the first (steps) | at most 1 | | 0 | 0 | 0 |
 | core_vref, VREF at the operating point, signoff/core.toml (V) | 2.3 to 2.6 | | 2.3566 | 2.3691 | 2.3423 |
 
-The signoff/core.toml run ended SIGNOFF PASS, with zero DRC errors and an LVS match, and signoff/broadrailref.toml ended SIGNOFF OPEN, with every miss on the pending list. The CI run took 10 min 2 s on 8 cores and 57.2 CPU-minutes (56 min 44 s user, 31 s sys).
+The signoff/core.toml run ended SIGNOFF PASS, with zero DRC errors and an LVS match, and signoff/broadrailref.toml ended SIGNOFF OPEN, with every miss on the pending list. The CI run took 14 min 37 s on 8 cores that other simulations shared, and 71.5 CPU-minutes (70 min 49 s user, 40 s sys).
 
-The typical start-up transient at 3.3 V and 27 C is plotted in doc/plots/startup_typical.png, drawn by scripts/plot_startup.py from `make plots` on commit 1100b6b (extracted core, the other blocks on their schematics). It shows the ringing of about 40 mV after the start-up hands over, which has died down to a few mV when round 1 samples at about 70 us. The block figures are in doc/block_results.md.
+The typical start-up transient at 3.3 V and 27 C is plotted in doc/plots/startup_typical.png, drawn by scripts/plot_startup.py from `make plots` on commit 96078a3 (extracted core, the other blocks on their schematics). It shows the overshoot after the start-up hands over, which has died down when round 1 samples at about 63 us, and the swap transients of the five rounds. The block figures are in doc/block_results.md.
 
 ### What the calibration removes
 
-Over the 40 seeds of mismatch_yield (extracted core, same CI run) the search takes the sigma of VREF_A - VREF_B from 3.36 to 0.35 mV at 0 C and from 3.39 to 0.44 mV at 110 C, so it nulls the load pair as it should. VREF itself moves much less: its sigma is 6.78 mV before and 6.72 mV after calibration at 0 C, and 9.40 and 9.34 mV at 110 C. The load pair is a small part of VREF's spread. The block runs of doc/block_results.md (spread_budget, schematic, 40 seeds at slow) give the budget by source: the bipolar pair Q1/Q2 4.9 mV at 0 C and 6.8 mV at 110 C, Q4 and Q5 1.4 and 2.0 mV, the resistor ratios 1.4 and 2.0 mV, and the load pair 1.5 mV before calibration and 0.2 mV after. The bipolar pair alone therefore sets the yield. mismatch_yield keeps 39 of 40 at 110 C, with a mean of +0.62% and a sigma of 0.40%. Twice the instances in Q1 and Q2 would put the band edge about 3 sigma away, but would cost every whole-circuit run 1.5 to 2 times its CPU time and the core its layout, and this version keeps 64 instances a cell.
+Over the 40 seeds of mismatch_yield (extracted core, same CI run) the search takes the sigma of VREF_A - VREF_B from 3.36 to 0.35 mV at 0 C and from 3.38 to 0.44 mV at 110 C, so it nulls the load pair as it should. VREF itself moves much less: its sigma is 7.38 mV before and 7.12 mV after calibration at 0 C, and 10.18 and 9.98 mV at 110 C. The load pair is a small part of VREF's spread. The block runs of doc/block_results.md (spread_budget, schematic, 40 seeds at slow) give the budget by source: the bipolar pair Q1/Q2 4.9 mV at 0 C and 6.8 mV at 110 C, Q4 and Q5 1.4 and 2.0 mV, the resistor ratios 1.4 and 2.0 mV, and the load pair 1.5 mV before calibration and 0.2 mV after. The bipolar pair alone therefore sets the yield. mismatch_yield keeps 39 of 40 at 110 C, with a mean of +0.68% and a sigma of 0.42%. Twice the instances in Q1 and Q2 would put the band edge about 3 sigma away, but would cost every whole-circuit run 1.5 to 2 times its CPU time and the core its layout, and this version keeps 64 instances a cell.
 
-The whole-circuit search does not yet land within one step of the DC search. With load offsets planted in copies of the core (offset_null) it ends one or two codes high, and in the start-up runs it ended at 17 where the DC search gives 15 at slow and 0 C. doc/notes/cal-offset-null-gap.md records three attempts. The comparator's own offset, 0.68 mV sigma (cmp_offset), is also larger than a quarter step, so the comparator budget is open (doc/block_results.md, doc/notes/cmp-offset-budget.md).
+The whole-circuit search lands within one step of the DC search. With load offsets planted in copies of the core (offset_null) three cases end on the DC code and one a code below, and every start-up run ends at 15, the code of the DC search. It took the removal of a swap-bus coupling in the drawn core and a faster local loop (doc/notes/cal-offset-null-gap.md). The comparator's own offset, 0.68 mV sigma (cmp_offset), is also larger than a quarter step, so the comparator budget is open (doc/block_results.md, doc/notes/cmp-offset-budget.md).
 
-Rows not met yet, and parts not built yet, are listed in signoff/pending. They are the model rows, the calibration bench around the model, the OpenROAD flow rows, offset_null, the logic and model faults, and the comparator budget.
+Rows not met yet, and parts not built yet, are listed in signoff/pending. They are the model rows, the calibration bench around the model, the OpenROAD flow rows, the logic and model faults, and the comparator budget.
 
 ## Use
 

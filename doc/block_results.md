@@ -115,7 +115,7 @@ Each group draws its own random numbers, so the groups add up in root sum of squ
 
 The calibration takes the load pair from 1.5 mV to 0.2 mV, which is what a step of 0.36 pair sigma leaves. That is only a small part of the whole, because the spread is set by the bipolar pair. Q1/Q2 alone gives 4.9 mV at 0 C and 6.8 mV at 110 C, since the kit draws 10% area mismatch once for each npn13G2 and Q2 has only 64 instances. Q4, Q5 and the resistor ratios come next at 1.4 to 2.0 mV each.
 
-The mismatch_yield row passes with 39 of 40 at 110 C because its mean sits +0.63% from nominal and its sigma is 0.42% (mc bench, whole circuit), which leaves the edge of the 1.45% band about 2 sigma away. Only the pair term can buy the missing margin. Twice the Q1/Q2 instances (1024 and 128) would bring it to about 4.8 mV at 110 C and the total after calibration to about 6.3 mV here, which puts the band edge about 3 sigma from that mean. The whole circuit then has about 1700 devices in place of 1130, of which 1190 in place of 616 are npn13G2, so every DC and transient run of the whole circuit costs roughly 1.5 to 2 times as much CPU time (offset_null, four 190 us start-up transients with their DC searches, now takes about 6 CPU-minutes).
+The mismatch_yield row passes with 39 of 40 at 110 C because its mean sits +0.68% from nominal and its sigma is 0.42% (mc bench, whole circuit, CI run of commit 96078a3), which leaves the edge of the 1.45% band about 2 sigma away. Only the pair term can buy the missing margin. Twice the Q1/Q2 instances (1024 and 128) would bring it to about 4.8 mV at 110 C and the total after calibration to about 6.3 mV here, which puts the band edge about 3 sigma from that mean. The whole circuit then has about 1700 devices in place of 1130, of which 1190 in place of 616 are npn13G2, so every DC and transient run of the whole circuit costs roughly 1.5 to 2 times as much CPU time (offset_null, four 185 us start-up transients with their DC searches, takes about 6 CPU-minutes).
 
 ## Level shifters
 
