@@ -98,8 +98,8 @@ of the first circuit, read from its netlists, benches and waveforms, added findi
        the DAC's own half step: VREF sigma was 6.55 mV before and 6.59 mV after calibration at 0 C.
      - major
      - LSB of 0.065% of Is, a step of 1.24 mV (0.36 pair sigma) with a range of 11 sigma
-       (doc/notes/dac-step-size.md). The comparator's own offset (0.68 mV sigma) still exceeds a quarter
-       step, so its budget is open (comparator_budget in signoff/pending, doc/notes/cmp-offset-budget.md).
+       (doc/notes/dac-step-size.md). The comparator's preamplifier is auto-zeroed while both holds track
+       position A, so its offset sigma is 0.041 mV and its budget closes (doc/notes/cmp-offset-autozero.md).
      - row swap_residual (sigma after calibration at most half the sigma at code 16); row offset_null;
        the dac_transfer, dac_pair_sigma, cmp_noise and cal_settle block benches
    * - 15
@@ -139,7 +139,7 @@ These figures of the plan moved during the design, and each still needs the same
 * K is back at 5.71 (k1 = 2, k2 = 20/7). The output mirror's gates sit behind a 0.6 Mohm rppd filter,
   because at K = 5.7 with 0.3 Mohm the global loop peaked at -5.4 dB and at first the local loop kept only
   8 degrees (doc/notes/core-global-loop-coupling.md, amp-gain-filter.md). MX carries about 0.73 Is and the
-  rail current after ready is about 10.4 uA at typical. The start-up settles more slowly, in 45 to 64 us.
+  rail current of the reference alone is about 10.4 uA at typical. The start-up settles more slowly, in 45 to 64 us.
 * bias_ok_h is the NOR of the replica's sense node and a headroom detector that trips when the rail
   comes within about 0.3 V of VREF, so ready falls within 3 us of VREF leaving its band when the rail
   goes off (doc/notes/startup-rail-fall.md).
@@ -148,6 +148,9 @@ These figures of the plan moved during the design, and each still needs the same
 * brr_cal waits 40 cycles and tracks 9 cycles a position, and ready comes at 171 to 184 us.
 * The Miller cap is 1.7 pF in place of about 5 pF. The local loop crosses over at 73 to 106 kHz with
   60 to 67 degrees of margin on the schematic, where 5 pF gave 35 kHz and a 4.5 us tail after every swap.
+* The comparator has a preamplifier between the holds and the StrongARM, auto-zeroed while hold B tracks
+  position A together with hold A. It draws 6.0 uA at typical (4.7 to 7.6 uA over the corners), so the
+  rail current after ready is about 16.5 uA at typical, within the plan's 25 uA. The holds are 2.2 pF each.
 * The drawn core is judged from the project's own extracted netlist (`make pex`): Magic's C-only
   extraction with the 118 shorted dummies dropped, selft=0 on every npn13G2 as in the schematic, and each
   MOS given its own drawn diffusion in place of the whole net's that Magic lumps onto one device

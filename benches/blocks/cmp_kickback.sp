@@ -1,12 +1,16 @@
 * brr_comparator switch charge and kickback over eight calibration rounds
 
-* Each round from start: track_a 0 to 8 us, swap at 8.5 us, track_b 9 to 17 us,
-* strobe 18 to 19 us, decision read at 20 us where the next round starts. The A/B
+* Each round from start: track_a 0 to 9 us, swap and track_b 10 to 19 us, strobe
+* 20 to 21 us, decision read at 22 us where the next round starts. The A/B
 * difference d steps through +1, -1, -1, +1, +0.2, -0.2, -0.2, +0.2 mV so that each
-* sign follows both earlier decisions. A second pass squeezes the round to 19 us,
+* sign follows both earlier decisions. A second pass squeezes the round to 21 us,
 * opens the next track_a 5 ns before the strobe falls, raises the strobe 5 ns early
 * and lets track_b_hb trail track_b_h by 3 ns.
-.param period = 20u
+* The held A-B error is split over each pair of rounds of opposite sign. The part
+* that keeps its sign is switch charge. The part that follows d is the share of
+* the hb step that reaches ha through the gate-drain capacitance of the
+* preamplifier, a gain loss that does not move the null.
+.param period = 22u
 .param start = 1u
 .param edge = 2n
 .param lead = 0
@@ -20,17 +24,17 @@ vd dsig 0 pwl(0 1m
 + {start + 5 * period - 0.1u} 0.2m {start + 5 * period - 0.1u + 1n} -0.2m
 + {start + 6 * period - 0.1u} -0.2m {start + 6 * period - 0.1u + 1n} -0.2m
 + {start + 7 * period - 0.1u} -0.2m {start + 7 * period - 0.1u + 1n} 0.2m)
-vsel sel 0 pulse(0.5 -0.5 {start + 8.5u} 10n 10n {9.5u - 10n} {period})
+vsel sel 0 pulse(0.5 -0.5 {start + 10u} 10n 10n {period - 10u - 20n} {period})
 bvref vsrc 0 v = 2.4 + v(dsig) * v(sel)
 rvref vsrc vref 1.5k
 cvref vref 0 {cload}
 
-vta ta 0 pulse(0 {vdd} {start - lead} {edge} {edge} {8u - edge} {period})
-vtab tab 0 pulse({vdd} 0 {start - lead} {edge} {edge} {8u - edge} {period})
-vtb tb 0 pulse(0 {vdd} {start + 9u - skew} {edge} {edge} {8u - edge} {period})
-vtbb tbb 0 pulse({vdd} 0 {start + 9u} {edge} {edge} {8u - edge} {period})
-vst st 0 pulse(0 {vdd} {start + 18u - lead} {edge} {edge} {1u - edge + lead} {period})
-vstb stb 0 pulse({vdd} 0 {start + 18u - lead} {edge} {edge} {1u - edge + lead} {period})
+vta ta 0 pulse(0 {vdd} {start - lead} {edge} {edge} {9u - edge} {period})
+vtab tab 0 pulse({vdd} 0 {start - lead} {edge} {edge} {9u - edge} {period})
+vtb tb 0 pulse(0 {vdd} {start + 10u - skew} {edge} {edge} {9u - edge} {period})
+vtbb tbb 0 pulse({vdd} 0 {start + 10u} {edge} {edge} {9u - edge} {period})
+vst st 0 pulse(0 {vdd} {start + 20u - lead} {edge} {edge} {1u - edge + lead} {period})
+vstb stb 0 pulse({vdd} 0 {start + 20u - lead} {edge} {edge} {1u - edge + lead} {period})
 rta ta track_a_h 2k
 rtab tab track_a_hb 2k
 rtb tb track_b_h 2k
@@ -45,8 +49,9 @@ cdec decision_h 0 10f
 bsplit split 0 v = abs(v(xdut.outa) - v(xdut.outb))
 bcommon common 0 v = (v(xdut.outa) + v(xdut.outb)) / 2
 
-* Both caps start empty, as after power-up, so the first track of each draws its
-* full charge from VREF.
+* Both caps start empty, as after power-up, so the first track draws their full
+* charge from VREF. Hold B tracks with hold A, so the first track B only moves it
+* from VREF_A to VREF_B.
 * see cmp_offset.sp for the gmin
 .options reltol=1e-5 gmin=1e-15
 .ic v(xdut.ha)=0 v(xdut.hb)=0
@@ -65,20 +70,20 @@ let sign[6] = -1
 let sign[7] = 1
 let pass = 0
 while pass < 2
-  let round_period = 20e-6
+  let round_period = 22e-6
   let lead_time = 0
   if pass = 1
-    alterparam period = 19u
+    alterparam period = 21u
     alterparam lead = 5n
     alterparam skew = 3n
     reset
-    let round_period = 19e-6
+    let round_period = 21e-6
     let lead_time = 5e-9
   end
   let tstop = 1e-6 + 8 * round_period + 1.5e-6
   tran 2n $&tstop 0 50n
   meas tran first_a integ i(vmeter) from=0.9e-6 to=3e-6
-  meas tran first_b integ i(vmeter) from=9.9e-6 to=12e-6
+  meas tran first_b integ i(vmeter) from=10.9e-6 to=13e-6
   let charge_a_max = 0
   let charge_b_max = 0
   let charge_diff_max = 0
@@ -86,6 +91,8 @@ while pass < 2
   let kick_small_max = 0
   let delta = vector(8)
   let given = vector(8)
+  let hold_error = vector(8)
+  let applied = vector(8)
   let dip_max = 0
   let delay_max = 0
   let idle_max = 0
@@ -94,13 +101,13 @@ while pass < 2
   let r = 0
   while r < 8
     let t0 = 1e-6 + r * round_period
-    let ta_end = t0 + 7.9e-6
-    let tb_end = t0 + 16.9e-6
-    let tstrobe = t0 + 18e-6 - lead_time
+    let ta_end = t0 + 8.9e-6
+    let tb_end = t0 + 18.9e-6
+    let tstrobe = t0 + 20e-6 - lead_time
     let tbefore = tstrobe - 10e-9
-    let tread = t0 + 20e-6 - 10e-9 - lead_time
-    let tidle0 = t0 + 10e-6
-    let tidle1 = t0 + 16e-6
+    let tread = t0 + 22e-6 - 10e-9 - lead_time
+    let tidle0 = t0 + 11e-6
+    let tidle1 = t0 + 18e-6
     let tnext = t0 + round_period - lead_time
     let tnext_end = tnext + 200e-9
     meas tran vref_a find v(vref) at=$&ta_end
@@ -120,7 +127,8 @@ while pass < 2
     meas tran vref_high max v(vref) from=$&tnext to=$&tnext_end
     let charge_a = abs(held_a - vref_a)
     let charge_b = abs(held_b - vref_b)
-    let charge_diff = abs((held_a - vref_a) - (held_b - vref_b))
+    let hold_error[r] = (held_a - vref_a) - (held_b - vref_b)
+    let applied[r] = vref_a - vref_b
     let kick_diff = abs((split_a - split_b) - (held_a - held_b))
     let delta[r] = (split_a - split_b) - (held_a - held_b)
     let given[r] = held_a - held_b
@@ -132,9 +140,6 @@ while pass < 2
     end
     if charge_b > charge_b_max
       let charge_b_max = charge_b
-    end
-    if charge_diff > charge_diff_max
-      let charge_diff_max = charge_diff
     end
     if r < 4
       if kick_diff > kick_large_max
@@ -166,6 +171,7 @@ while pass < 2
   end
   let error_max = 0
   let gain_loss_max = 0
+  let hold_loss_max = 0
   let r = 0
   while r < 8
     let error = abs(delta[r] + delta[r + 1]) / 2
@@ -175,6 +181,14 @@ while pass < 2
     end
     if gain_loss > gain_loss_max
       let gain_loss_max = gain_loss
+    end
+    let charge_diff = abs(hold_error[r] + hold_error[r + 1]) / 2
+    if charge_diff > charge_diff_max
+      let charge_diff_max = charge_diff
+    end
+    let hold_loss = (hold_error[r + 1] - hold_error[r]) / (applied[r] - applied[r + 1])
+    if hold_loss > hold_loss_max
+      let hold_loss_max = hold_loss
     end
     let r = r + 2
   end
@@ -186,7 +200,7 @@ while pass < 2
   let kick_small_mv = 1000 * kick_small_max
   let dip_mv = 1000 * dip_max
   let latch_delay_ns = 1e9 * delay_max
-  let idle_na = 1e9 * idle_max
+  let idle_ua = 1e6 * idle_max
   let vref_kick_mv = 1000 * vref_kick_max
   if pass = 0
     echo "switch_charge_a_mv = $&charge_a_mv"
@@ -196,9 +210,10 @@ while pass < 2
     echo "kickback_diff_0p2mv_mv = $&kick_small_mv"
     echo "kickback_error_mv = $&kick_error_mv"
     echo "kickback_attenuation = $&gain_loss_max"
+    echo "hold_attenuation = $&hold_loss_max"
     echo "kickback_common_mv = $&dip_mv"
     echo "latch_delay_ns = $&latch_delay_ns"
-    echo "idle_current_na = $&idle_na"
+    echo "idle_current_ua = $&idle_ua"
     echo "vref_disturbance_mv = $&vref_kick_mv"
     echo "wrong_decisions = $&wrong"
     let first_pc = 1e12 * max(first_a, first_b)

@@ -2,19 +2,21 @@
 
 * VREF source: A level until the swap, B level after, through the loop output impedance
 vdset dset 0 0
-vsel sel 0 pwl(0 0.5 8.5u 0.5 8.6u -0.5)
+vsel sel 0 pwl(0 0.5 11u 0.5 11.1u -0.5)
 bvref vsrc 0 v = 2.4 + v(dset) * v(sel)
 rvref vsrc vref 1.5k
 cvref vref 0 {cload}
 
 * controls from level-shifter-like drivers
-* track_a 0.5 to 8 us, track_b 9 to 17 us, strobe 18 to 19 us
-vta ta 0 pwl(0 0 0.5u 0 0.502u {vdd} 8u {vdd} 8.002u 0)
-vtab tab 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 8u 0 8.002u {vdd})
-vtb tb 0 pwl(0 0 9u 0 9.002u {vdd} 17u {vdd} 17.002u 0)
-vtbb tbb 0 pwl(0 {vdd} 9u {vdd} 9.002u 0 17u 0 17.002u {vdd})
-vst st 0 pwl(0 0 18u 0 18.002u {vdd} 19u {vdd} 19.002u 0)
-vstb stb 0 pwl(0 {vdd} 18u {vdd} 18.002u 0 19u 0 19.002u {vdd})
+* Both tracks are high from the start, as in the wait before round 1. The round
+* starts at 1 us: track_a to 10 us, swap at 11 us, track_b 11 to 20 us, strobe 21
+* to 22 us, and the decision is read 0.5 us into the strobe.
+vta ta 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)
+vtab tab 0 pwl(0 0 10u 0 10.002u {vdd})
+vtb tb 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 11u 0 11.002u {vdd} 20u {vdd} 20.002u 0)
+vtbb tbb 0 pwl(0 0 1u 0 1.002u {vdd} 11u {vdd} 11.002u 0 20u 0 20.002u {vdd})
+vst st 0 pwl(0 0 21u 0 21.002u {vdd} 22u {vdd} 22.002u 0)
+vstb stb 0 pwl(0 {vdd} 21u {vdd} 21.002u 0 22u 0 22.002u {vdd})
 rta ta track_a_h 2k
 rtab tab track_a_hb 2k
 rtb tb track_b_h 2k
@@ -40,7 +42,7 @@ let k = 0
 while k < 13
   let mid = (lo + hi) / 2
   alter vdset dc = $&mid
-  tran 5n 19.5u 0 20n
+  tran 5n 21.5u 0 20n
   let dec = decision_h[length(decision_h) - 1]
   if dec > supply / 2
     let hi = mid
@@ -52,5 +54,18 @@ while k < 13
 end
 let offset_mv = 1000 * (lo + hi) / 2
 echo "offset_mv = $&offset_mv"
+
+* hold steps at the null, VREF taken 50 ns before each hold opens
+let mid = (lo + hi) / 2
+alter vdset dc = $&mid
+tran 5n 21.5u 0 20n
+meas tran vref_a find v(vref) at=9.95u
+meas tran vref_b find v(vref) at=19.95u
+meas tran held_a find v(xdut.ha) at=20.99u
+meas tran held_b find v(xdut.hb) at=20.99u
+let step_a_uv = 1e6 * (held_a - vref_a)
+let step_b_uv = 1e6 * (held_b - vref_b)
+echo "hold_step_a_uv = $&step_a_uv"
+echo "hold_step_b_uv = $&step_b_uv"
 .endc
 .end

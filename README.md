@@ -6,7 +6,7 @@ The reference core does not hang from the rail. A current amplifier of gain K fe
 
     VREF = (2 + Ra/Rb) VBE + (1 + (R2 + Rlow + Rtrim)/R1) VT ln 8
 
-with Q5 as a VBE multiplier, which puts the zero-TC point near 2.4 V. At power-up a successive-approximation controller (rtl/brr_cal.sv) swaps the amplifier's PMOS load pair, holds VREF of both positions on matched caps, and sets a 5-bit offset DAC until a StrongARM comparator sees them equal. The datasheet figures below are from transistor-level runs, with the core drawn and extracted.
+with Q5 as a VBE multiplier, which puts the zero-TC point near 2.4 V. At power-up a successive-approximation controller (rtl/brr_cal.sv) swaps the amplifier's PMOS load pair, holds VREF of both positions on matched caps, and sets a 5-bit offset DAC until an auto-zeroed comparator sees them equal. The datasheet figures below are from transistor-level runs, with the core drawn and extracted.
 
 ```
  vdd ──┬────────────────┬─────────────────────────┐
@@ -33,7 +33,7 @@ with Q5 as a VBE multiplier, which puts the zero-TC point near 2.4 V. At power-u
 | current amplifier | netlist/brr_current_amp.spice | NMOS sense mirror and long PMOS output mirror into vref |
 | core | netlist/brr_core.spice | Q1 to Q5, load pair with swap switches, MX with its source diode, Miller cap, R1, R2, Rlow, Rtrim with its switches |
 | offset DAC | netlist/brr_offset_dac.spice | five binary PMOS fingers on the load gate, each steered to load A or B |
-| comparator | netlist/brr_comparator.spice | two MIM hold caps with PMOS track switches and dummies, StrongARM and latch |
+| comparator | netlist/brr_comparator.spice | two MIM hold caps with PMOS track switches and dummies, a preamplifier whose offset is stored on coupling caps while both holds track A, StrongARM and latch |
 | level shifters | netlist/brr_level_up.spice, netlist/brr_level_down.spice | 1.2 V to 3.3 V and back, no static current |
 | reference | netlist/brr_reference.spice | the five analog blocks and the six trim up-shifters, with the calibration controls on the 3.3 V side |
 | top level | netlist/brr_top.spice | brr_reference with the 9 calibration up-shifters and 2 down-shifters |
@@ -102,9 +102,9 @@ The typical start-up transient at 3.3 V and 27 C is plotted in doc/plots/startup
 
 Over the 40 seeds of mismatch_yield (extracted core, same CI run) the search takes the sigma of VREF_A - VREF_B from 3.36 to 0.35 mV at 0 C and from 3.38 to 0.44 mV at 110 C, so it nulls the load pair as it should. VREF itself moves much less: its sigma is 7.38 mV before and 7.12 mV after calibration at 0 C, and 10.18 and 9.98 mV at 110 C. The load pair is a small part of VREF's spread. The block runs of doc/block_results.md (spread_budget, schematic, 40 seeds at slow) give the budget by source: the bipolar pair Q1/Q2 4.9 mV at 0 C and 6.8 mV at 110 C, Q4 and Q5 1.4 and 2.0 mV, the resistor ratios 1.4 and 2.0 mV, and the load pair 1.5 mV before calibration and 0.2 mV after. The bipolar pair alone therefore sets the yield. mismatch_yield keeps 39 of 40 at 110 C, with a mean of +0.68% and a sigma of 0.42%. Twice the instances in Q1 and Q2 would put the band edge about 3 sigma away, but would cost every whole-circuit run 1.5 to 2 times its CPU time and the core its layout, and this version keeps 64 instances a cell.
 
-The whole-circuit search lands within one step of the DC search. With load offsets planted in copies of the core (offset_null) three cases end on the DC code and one a code below, and every start-up run ends at 15, the code of the DC search. It took the removal of a swap-bus coupling in the drawn core and a faster local loop (doc/notes/cal-offset-null-gap.md). The comparator's own offset, 0.68 mV sigma (cmp_offset), is also larger than a quarter step, so the comparator budget is open (doc/block_results.md, doc/notes/cmp-offset-budget.md).
+The whole-circuit search lands within one step of the DC search. With load offsets planted in copies of the core (offset_null) three cases end on the DC code and one a code below, and every start-up run ends at 15, the code of the DC search. It took the removal of a swap-bus coupling in the drawn core and a faster local loop (doc/notes/cal-offset-null-gap.md). The comparator stores the offset of its preamplifier while both holds track position A, which brings its offset sigma from 0.68 to 0.041 mV (cmp_offset, 40 seeds), and its budget of offset, noise, kickback and settling closes at 0.18 mV against a quarter step of 0.31 mV at typical (doc/block_results.md, doc/notes/cmp-offset-autozero.md).
 
-Rows not met yet, and parts not built yet, are listed in signoff/pending. They are the model rows, the calibration bench around the model, the OpenROAD flow rows, the logic and model faults, and the comparator budget.
+Rows not met yet, and parts not built yet, are listed in signoff/pending. They are the model rows, the calibration bench around the model, the OpenROAD flow rows, and the logic and model faults.
 
 ## Use
 

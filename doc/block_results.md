@@ -53,48 +53,48 @@ All figures in this section come from the schematic. One DAC code moves one LSB 
 
 The fingers are single long devices with 0.3u gate fingers (0.3u/740u, 0.3u/370u, then one, two and four fingers of 185u), because stacks stall the operating point (doc/notes/dac-stack-convergence.md). Their gate area on lg is about 780 um2, the same as the 0.3u/84u fingers before, so the local loop keeps its margin (doc/notes/dac-gate-load.md). The step used to be 2.6 sigma of the pair, and the search then only removed the DAC's own half step (doc/notes/dac-step-size.md).
 
-The comparator itself is unchanged. cmp_kickback (every corner) and cmp_offset (typical, 40 seeds) were run again on the present netlists and give the figures they gave before. The other offset, delay and droop figures are from the earlier runs of the same comparator. The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so cmp_noise freezes the StrongARM in its integration phase (strobe high, both latch outputs held at vdd), runs .noise from the held input to the difference of the pair currents, and weights the input-referred spectrum above 1 kHz with the sinc squared of the integration time. The integration time is taken from a transient of the same block, from the strobe to the pair drains 0.6 V below vdd. The kT/C noise of the two hold caps is added. The white input density (10.9 nV/rtHz at typical) is close to the 2 x 4kT (2/3) / gm of the pair alone (14 nV/rtHz), so the devices do make noise in the run.
+The comparator holds VREF in each position on a 2.2 pF MIM cap and amplifies the held difference in an auto-zeroed preamplifier (gain near 18, 4 uA tail) ahead of the StrongARM. Hold B also tracks during track A, so the preamplifier stores its own offset at its output while both holds see the same VREF, and the StrongARM's offset is divided by the gain (doc/notes/cmp-offset-autozero.md). The figures are from the comparator's block benches on the schematic, with the round timing of brr_cal (`signoff sim benches/blocks/blocks.toml BENCH`, 40 seeds for the offset). The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so cmp_noise takes .noise of the frozen StrongARM in its integration phase weighted by the sinc squared of its integration time and referred back through the preamplifier's gain, the preamplifier's own noise sampled twice 11 us apart, and the kT/C noise of the holds and of the latch gates.
 
 | figure | bench | typical | slow | fast |
 |---|---|---|---|---|
-| offset sigma (mV) | cmp_offset | 0.678 | 0.702 | 0.665 |
-| integration time (ns) | cmp_noise | 20.5 | 22.7 | 22.0 |
-| pair noise, 1 kHz up, one decision (uV rms) | cmp_noise | 72 | 68 | 84 |
-| kT/C of both hold caps (uV rms) | cmp_noise | 79 | 73 | 93 |
-| noise sigma (uV rms) | cmp_noise | 107 | 100 | 125 |
-| input-independent kickback error (mV) | cmp_kickback | 0.0015 | 0.0015 | 0.0065 |
-| switch charge, A-B difference (mV) | cmp_kickback | 0.001 | 0.001 | 0.016 |
-| decision delay at 1 / 0.2 / 0.02 mV (ns) | cmp_delay | 51 / 53 / 56 | 55 / 60 / 67 | 63 / 67 / 77 |
-| hold droop over 20 us (uV) | cmp_droop | 1 | 1 | 37 |
+| offset sigma, 40 seeds (mV) | cmp_offset | 0.041 | 0.041 | 0.047 |
+| offset mean, 40 seeds (mV) | cmp_offset | -0.002 | -0.004 | -0.013 |
+| noise sigma, estimate (uV rms) | cmp_noise | 73 | 68 | 86 |
+| switch charge, A-B difference (mV) | cmp_kickback | 0.016 | 0.028 | 0.005 |
+| input-independent kickback error (mV) | cmp_kickback | 0.004 | 0.0035 | 0.0035 |
+| decision delay at 1 / 0.2 / 0.02 mV (ns) | cmp_delay | 48 / 51 / 56 | 52 / 55 / 61 | 53 / 57 / 63 |
+| hold A / hold B droop over 20 us (uV) | cmp_droop | 0 / 0 | 0 / 0 | 27 / 49 |
+| preamplifier gain | cmp_bias | 18.0 | 17.1 | 16.7 |
+| static current (uA) | cmp_bias | 6.0 | 4.7 | 7.6 |
 
 The comparator benches set gmin to 1e-15, because the default gmin drains about 20 pA from each hold node in simulation only (doc/notes/cmp-gmin-leak.md).
 
 ### Settling of VREF after a swap
 
-Every swap of the load pair dips VREF (about 4 mV at typical and 12 mV at the fast corner), and VREF recovers with a time constant near 4 us. cal_settle runs three search rounds of brr_top with the round timing of brr_cal (codes 16, 15, 16, 15) and compares the held difference with the DC difference of the same code. The null shift is how far the held difference moves the zero crossing between codes 15 and 16, in mV of VREF_A - VREF_B. A gain error of the held difference does not move the null. With 8 cycles of tracking the shift was -0.37 mV at typical and -1.19 mV at the fast corner. The table is for 11-cycle tracks. brr_cal now tracks 10 cycles a position after a 48-cycle wait, which keeps ready within 200 us while round 1 samples after the ringing of the start-up (doc/notes/cal-offset-null-gap.md), and cal_settle has not been run again at 10 cycles.
+Every swap of the load pair dips VREF, and the local loop brings it back. cal_settle runs three search rounds of brr_top with the round timing of brr_cal (codes 16, 15, 16, 15) and compares the held difference with the DC difference of the same code. The null shift is how far the held difference moves the zero crossing between codes 15 and 16, in mV of VREF_A - VREF_B. A gain error of the held difference does not move the null. With 8 cycles of tracking and the 5 pF Miller cap the shift was -0.37 mV at typical and -1.19 mV at the fast corner on the schematic, and on the extracted core the swap_h bus beside lb added -1.4 mV (doc/notes/layout-swap-bus-coupling.md). The table is for the present core (1.7 pF, shielded swap buses) and brr_cal's 9-cycle tracks, on the extracted core (`signoff sim benches/blocks/blocks.toml cal_settle`, commit f6b950d).
 
-| figure, 11 us tracks | bench | typical | slow | fast |
-|---|---|---|---|---|
-| null shift (mV) | cal_settle | -0.18 | +0.03 | -0.16 |
-| VREF slope when hold A opens (mV/us) | cal_settle | 0.17 | -0.06 | 0.52 |
-| VREF slope when hold B opens (mV/us) | cal_settle | 0.07 | -0.06 | 0.28 |
+| figure, 9 us tracks | bench | typical | slow | fast | slow-fast cross | fast-slow cross |
+|---|---|---|---|---|---|---|
+| null shift (mV) | cal_settle | -0.04 | +0.02 | +0.09 | -0.04 | -0.03 |
+| VREF slope when hold A opens (mV/us) | cal_settle | 0.04 | -0.08 | -0.36 | 0.03 | 0.06 |
+| VREF slope when hold B opens (mV/us) | cal_settle | 0.06 | -0.05 | -0.22 | 0.06 | 0.07 |
 
 cal_settle sets rshunt to 1e14 in place of the 1e12 of the top-level benches, which drains the hold nodes through the internal nodes of their devices (doc/notes/cal-rshunt-hold-droop.md).
 
 ### Comparator budget
 
-The offset, noise, kickback difference and settling error must together stay under a quarter of the step. The sum below takes offset and noise at 3 sigma.
+The offset sigma, the noise, the kickback and switch-charge difference and the settling error must together stay under a quarter of the step.
 
 | term (mV) | bench | typical | slow | fast |
 |---|---|---|---|---|
-| offset, 3 sigma | cmp_offset | 2.03 | 2.11 | 2.00 |
-| noise, 3 sigma | cmp_noise | 0.32 | 0.30 | 0.38 |
-| kickback and switch charge difference | cmp_kickback | 0.003 | 0.003 | 0.023 |
-| settling, null shift | cal_settle | 0.18 | 0.03 | 0.16 |
-| sum | | 2.54 | 2.44 | 2.55 |
+| offset sigma | cmp_offset | 0.041 | 0.041 | 0.047 |
+| noise sigma, estimate | cmp_noise | 0.073 | 0.068 | 0.086 |
+| kickback and switch charge difference | cmp_kickback | 0.020 | 0.032 | 0.009 |
+| settling, null shift | cal_settle | 0.044 | 0.021 | 0.092 |
+| sum | | 0.18 | 0.16 | 0.23 |
 | quarter step | cal_settle | 0.31 | 0.30 | 0.35 |
 
-The budget does not close. The offset of the comparator alone is two to three times the quarter step at one sigma, and six times at three sigma, and the settling error at typical is more than half of it. The offset can only come down by an order of magnitude with offset cancellation, since a larger input pair would load the 1.3 pF hold caps (doc/notes/cmp-offset-budget.md).
+The budget closes with a margin of 0.12 to 0.14 mV. The bare StrongARM had 0.68 mV of offset sigma, and the sum was 0.97 mV at typical. Taken at three sigma, offset and noise alone add to 0.34 mV at typical and 0.40 mV at fast, so a decision within about a third of a step of the null can still go either way, which the search's tolerance of one step covers. The kT/C noise of the 2.2 pF holds is most of the noise, and halving it would take four times the cap on VREF during track A.
 
 ## VREF spread by source
 

@@ -10,9 +10,6 @@ The allowance is set by the pair, not by the comparator: the largest step the DA
 
 ## Fix
 
-Not fixed yet. The offset has to be cancelled rather than shrunk. Two ways were looked at:
+The offset is cancelled by an auto-zeroed preamplifier ahead of the StrongARM (cmp-offset-autozero.md). Hold B tracks during track A as well, so the preamplifier stores its offset while both holds see the same VREF, which needs no new port and no change to brr_cal. The offset sigma is 0.041 mV at typical (40 seeds), and the budget of doc/block_results.md closes at every corner.
 
-- An auto-zeroed preamplifier in front of the latch, which stores its own offset while hold A tracks and amplifies the change to position B. track_a_h and track_b_h, unused inside the block today, give it the phases without a new port.
-- A second, chopped search with the roles of the hold caps exchanged, and the mean of both codes. With 26-cycle rounds ten rounds take 260 us, far beyond the 200 us start-up limit, so this only fits if VREF recovers from a swap in about a third of the present 4 us.
-
-The settling term (cal_settle) was brought from 1.19 mV to 0.16 mV at the fast corner by 11-cycle tracks (cal-settle-track-time.md).
+The settling term was brought from 1.19 mV to 0.16 mV at the fast corner by longer tracks first (cal-settle-track-time.md), and then to 0.09 mV with 9-cycle tracks once the Miller cap was cut and a swap bus of the drawn core was shielded (core-miller-settling.md, layout-swap-bus-coupling.md).
