@@ -150,7 +150,9 @@ These figures of the plan moved during the design, and each still needs the same
   60 to 67 degrees of margin on the schematic, where 5 pF gave 35 kHz and a 4.5 us tail after every swap.
 * The comparator has a preamplifier between the holds and the StrongARM, auto-zeroed while hold B tracks
   position A together with hold A. It draws 6.0 uA at typical (4.7 to 7.6 uA over the corners), so the
-  rail current after ready is about 16.5 uA at typical, within the plan's 25 uA. The holds are 2.2 pF each.
+  rail current after ready is about 16.5 uA at typical, within the plan's 25 uA. The holds are 2.2 pF each,
+  and a third cap of that size stands on vref during track B, so vref carries two caps in both positions
+  (doc/notes/cmp-hold-load-balance.md).
 * The drawn core is judged from the project's own extracted netlist (`make pex`): Magic's C-only
   extraction with the 118 shorted dummies dropped, selft=0 on every npn13G2 as in the schematic, and each
   MOS given its own drawn diffusion in place of the whole net's that Magic lumps onto one device

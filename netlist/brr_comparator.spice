@@ -40,6 +40,12 @@ xchb hb vss cap_cmim w=36u l=36u
 * estimated wire load
 cwb hb vss 20f
 
+* balance load
+* While track_b is high a third cap of the same size stands on vref, so vref carries
+* two hold caps in both positions and settles alike after each swap.
+xmsl hl track_b_hb vref vdd sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xchl hl vss cap_cmim w=36u l=36u
+
 * preamplifier bias, 2 uA
 * The top resistor matches a load, so cm sits at the output common mode of the
 * preamplifier and the latch gates are reset there.

@@ -102,7 +102,7 @@ The typical start-up transient at 3.3 V and 27 C is plotted in doc/plots/startup
 
 Over the 40 seeds of mismatch_yield (extracted core, same CI run) the search takes the sigma of VREF_A - VREF_B from 3.36 to 0.35 mV at 0 C and from 3.38 to 0.44 mV at 110 C, so it nulls the load pair as it should. VREF itself moves much less: its sigma is 7.38 mV before and 7.12 mV after calibration at 0 C, and 10.18 and 9.98 mV at 110 C. The load pair is a small part of VREF's spread. The block runs of doc/block_results.md (spread_budget, schematic, 40 seeds at slow) give the budget by source: the bipolar pair Q1/Q2 4.9 mV at 0 C and 6.8 mV at 110 C, Q4 and Q5 1.4 and 2.0 mV, the resistor ratios 1.4 and 2.0 mV, and the load pair 1.5 mV before calibration and 0.2 mV after. The bipolar pair alone therefore sets the yield. mismatch_yield keeps 39 of 40 at 110 C, with a mean of +0.68% and a sigma of 0.42%. Twice the instances in Q1 and Q2 would put the band edge about 3 sigma away, but would cost every whole-circuit run 1.5 to 2 times its CPU time and the core its layout, and this version keeps 64 instances a cell.
 
-The whole-circuit search lands within one step of the DC search. With load offsets planted in copies of the core (offset_null) three cases end on the DC code and one a code below, and every start-up run ends at 15, the code of the DC search. It took the removal of a swap-bus coupling in the drawn core and a faster local loop (doc/notes/cal-offset-null-gap.md). The comparator stores the offset of its preamplifier while both holds track position A, which brings its offset sigma from 0.68 to 0.041 mV (cmp_offset, 40 seeds), and its budget of offset, noise, kickback and settling closes at 0.18 mV against a quarter step of 0.31 mV at typical (doc/block_results.md, doc/notes/cmp-offset-autozero.md).
+The whole-circuit search lands within one step of the DC search. With load offsets planted in copies of the core (offset_null) three cases end on the DC code and one a code below, and every start-up run ends at 15, the code of the DC search. It took the removal of a swap-bus coupling in the drawn core and a faster local loop (doc/notes/cal-offset-null-gap.md). The comparator stores the offset of its preamplifier while both holds track position A, which brings its offset sigma from 0.68 to 0.041 mV (cmp_offset, 40 seeds), and its budget of offset, noise, kickback and settling closes at 0.17 mV against a quarter step of 0.31 mV at typical, and at 0.28 against 0.35 mV at fast (doc/block_results.md, doc/notes/cmp-offset-autozero.md).
 
 Rows not met yet, and parts not built yet, are listed in signoff/pending. They are the model rows, the calibration bench around the model, the OpenROAD flow rows, and the logic and model faults.
 

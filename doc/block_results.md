@@ -53,7 +53,7 @@ All figures in this section come from the schematic. One DAC code moves one LSB 
 
 The fingers are single long devices with 0.3u gate fingers (0.3u/740u, 0.3u/370u, then one, two and four fingers of 185u), because stacks stall the operating point (doc/notes/dac-stack-convergence.md). Their gate area on lg is about 780 um2, the same as the 0.3u/84u fingers before, so the local loop keeps its margin (doc/notes/dac-gate-load.md). The step used to be 2.6 sigma of the pair, and the search then only removed the DAC's own half step (doc/notes/dac-step-size.md).
 
-The comparator holds VREF in each position on a 2.2 pF MIM cap and amplifies the held difference in an auto-zeroed preamplifier (gain near 18, 4 uA tail) ahead of the StrongARM. Hold B also tracks during track A, so the preamplifier stores its own offset at its output while both holds see the same VREF, and the StrongARM's offset is divided by the gain (doc/notes/cmp-offset-autozero.md). The figures are from the comparator's block benches on the schematic, with the round timing of brr_cal (`signoff sim benches/blocks/blocks.toml BENCH`, 40 seeds for the offset). The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so cmp_noise takes .noise of the frozen StrongARM in its integration phase weighted by the sinc squared of its integration time and referred back through the preamplifier's gain, the preamplifier's own noise sampled twice 11 us apart, and the kT/C noise of the holds and of the latch gates.
+The comparator holds VREF in each position on a 2.2 pF MIM cap, with a balance cap of the same size on vref during track B, and amplifies the held difference in an auto-zeroed preamplifier (gain near 18, 4 uA tail) ahead of the StrongARM. Hold B also tracks during track A, so the preamplifier stores its own offset at its output while both holds see the same VREF, and the StrongARM's offset is divided by the gain (doc/notes/cmp-offset-autozero.md). The figures are from the comparator's block benches on the schematic, with the round timing of brr_cal (`signoff sim benches/blocks/blocks.toml BENCH`, 40 seeds for the offset), run before the balance cap was added. With it, cmp_offset without mismatch at typical gives 0.003 mV, against 0.001 mV before. The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so cmp_noise takes .noise of the frozen StrongARM in its integration phase weighted by the sinc squared of its integration time and referred back through the preamplifier's gain, the preamplifier's own noise sampled twice 11 us apart, and the kT/C noise of the holds and of the latch gates.
 
 | figure | bench | typical | slow | fast |
 |---|---|---|---|---|
@@ -71,13 +71,13 @@ The comparator benches set gmin to 1e-15, because the default gmin drains about 
 
 ### Settling of VREF after a swap
 
-Every swap of the load pair dips VREF, and the local loop brings it back. cal_settle runs three search rounds of brr_top with the round timing of brr_cal (codes 16, 15, 16, 15) and compares the held difference with the DC difference of the same code. The null shift is how far the held difference moves the zero crossing between codes 15 and 16, in mV of VREF_A - VREF_B. A gain error of the held difference does not move the null. With 8 cycles of tracking and the 5 pF Miller cap the shift was -0.37 mV at typical and -1.19 mV at the fast corner on the schematic, and on the extracted core the swap_h bus beside lb added -1.4 mV (doc/notes/layout-swap-bus-coupling.md). The table is for the present core (1.7 pF, shielded swap buses) and brr_cal's 9-cycle tracks, on the extracted core (`signoff sim benches/blocks/blocks.toml cal_settle`, commit f6b950d).
+Every swap of the load pair dips VREF, and the local loop brings it back. cal_settle runs three search rounds of brr_top with the round timing of brr_cal (codes 16, 15, 16, 15) and compares the held difference with the DC difference of the same code. The null shift is how far the held difference moves the zero crossing between codes 15 and 16, in mV of VREF_A - VREF_B. A gain error of the held difference does not move the null. With 8 cycles of tracking and the 5 pF Miller cap the shift was -0.37 mV at typical and -1.19 mV at the fast corner on the schematic, and on the extracted core the swap_h bus beside lb added -1.4 mV (doc/notes/layout-swap-bus-coupling.md). The table is for the present core (1.7 pF, shielded swap buses), the auto-zeroed comparator with its balance cap and brr_cal's 9-cycle tracks, on the extracted core (`signoff sim benches/blocks/blocks.toml cal_settle`). Without the balance cap the fast corner gave +0.39 mV (doc/notes/cmp-hold-load-balance.md).
 
 | figure, 9 us tracks | bench | typical | slow | fast | slow-fast cross | fast-slow cross |
 |---|---|---|---|---|---|---|
-| null shift (mV) | cal_settle | -0.04 | +0.02 | +0.09 | -0.04 | -0.03 |
-| VREF slope when hold A opens (mV/us) | cal_settle | 0.04 | -0.08 | -0.36 | 0.03 | 0.06 |
-| VREF slope when hold B opens (mV/us) | cal_settle | 0.06 | -0.05 | -0.22 | 0.06 | 0.07 |
+| null shift (mV) | cal_settle | -0.03 | +0.02 | +0.14 | -0.04 | -0.01 |
+| VREF slope when hold A opens (mV/us) | cal_settle | 0.07 | -0.11 | -0.41 | 0.05 | 0.09 |
+| VREF slope when hold B opens (mV/us) | cal_settle | 0.09 | -0.06 | -0.24 | 0.08 | 0.11 |
 
 cal_settle sets rshunt to 1e14 in place of the 1e12 of the top-level benches, which drains the hold nodes through the internal nodes of their devices (doc/notes/cal-rshunt-hold-droop.md).
 
@@ -90,11 +90,11 @@ The offset sigma, the noise, the kickback and switch-charge difference and the s
 | offset sigma | cmp_offset | 0.041 | 0.041 | 0.047 |
 | noise sigma, estimate | cmp_noise | 0.073 | 0.068 | 0.086 |
 | kickback and switch charge difference | cmp_kickback | 0.020 | 0.032 | 0.009 |
-| settling, null shift | cal_settle | 0.044 | 0.021 | 0.092 |
-| sum | | 0.18 | 0.16 | 0.23 |
+| settling, null shift | cal_settle | 0.035 | 0.025 | 0.138 |
+| sum | | 0.17 | 0.17 | 0.28 |
 | quarter step | cal_settle | 0.31 | 0.30 | 0.35 |
 
-The budget closes with a margin of 0.12 to 0.14 mV. The bare StrongARM had 0.68 mV of offset sigma, and the sum was 0.97 mV at typical. Taken at three sigma, offset and noise alone add to 0.34 mV at typical and 0.40 mV at fast, so a decision within about a third of a step of the null can still go either way, which the search's tolerance of one step covers. The kT/C noise of the 2.2 pF holds is most of the noise, and halving it would take four times the cap on VREF during track A.
+The budget closes with a margin of 0.07 to 0.14 mV, the least at the fast corner, where VREF still moves by 0.2 to 0.4 mV/us when the holds open. The bare StrongARM had 0.68 mV of offset sigma, and the sum was 0.97 mV at typical. Taken at three sigma, offset and noise alone add to 0.34 mV at typical and 0.40 mV at fast, so a decision within about a third of a step of the null can still go either way, which the search's tolerance of one step covers. The kT/C noise of the 2.2 pF holds is most of the noise, and halving it would take four times the cap on VREF during track A.
 
 ## VREF spread by source
 

@@ -14,7 +14,7 @@ A preamplifier now sits between the hold caps and the StrongARM, and its offset 
 
 The preamplifier settles slowly during auto-zero, with a time constant of 0.44 to 0.64 us while the coupling caps are tied to cm (cmp_bias), so the hold steps at the end of track A are mostly not stored. This costs little, because both holds take the same step there and hb takes it again when track B ends. At the null cmp_offset finds both holds 36 uV below VREF at typical.
 
-The preamplifier and its bias draw a static 4.7 uA at slow, 6.0 uA at typical and 7.6 uA at fast (cmp_bias). VREF now sees both hold caps (about 4.3 pF, twice hold_cap_pf of cmp_noise) through their switches during track A, and the first track after power-up draws 9.7 pC from it at typical (cmp_kickback).
+The preamplifier and its bias draw a static 4.7 uA at slow, 6.0 uA at typical and 7.6 uA at fast (cmp_bias). VREF now sees two hold caps (about 4.3 pF, twice hold_cap_pf of cmp_noise) through their switches in each track phase, both holds during track A and hold B with a balance cap during track B (cmp-hold-load-balance.md), and the first track after power-up draws 9.7 pC from it at typical (cmp_kickback).
 
 | figure | bench | typical | slow | fast |
 |---|---|---|---|---|
