@@ -41,7 +41,7 @@ with Q5 as a VBE multiplier, which puts the zero-TC point near 2.4 V. At power-u
 
 The bipolar instance lists in brr_core.spice are written by scripts/gen_core_arrays.py. Every npn13G2 is its own instance, because the kit draws its mismatch once per instance.
 
-brr_core is drawn by layout/brr_core.tcl in Magic from the kit's device generators and the kit's npn13G2 cell. Q1 and Q2 form a 3x3 common centroid of 64-instance cells with Q2 in the centre, inside a ring of dummies. The load pair is interdigitated with MP6 between end dummies, and the resistors are 1u/20u rppd unit strips with dummy strips at the ends of each array. The core measures 266 x 268 um (71,454 um2), passes the kit's KLayout DRC deck with no error and matches its schematic in netgen LVS (`make layout lvs pex`, commit e254b9e). The plot in doc/plots/core_layout.png is drawn by `make plots-layout`.
+brr_core is drawn by layout/brr_core.tcl in Magic from the kit's device generators and the kit's npn13G2 cell. Q1 and Q2 form a 3x3 common centroid of 64-instance cells with Q2 in the centre, inside a ring of dummies. The load pair is interdigitated with MP6 between end dummies, and the resistors are 1u/20u rppd unit strips with dummy strips at the ends of each array. The core measures about 266 x 257 um (68,524 um2 as signoff measures it), passes the kit's KLayout DRC deck with no error and matches its schematic in netgen LVS (`make layout lvs pex`, commit 9136a94). The plot in doc/plots/core_layout.png is drawn by `make plots-layout`.
 
 ## Ports
 
@@ -64,45 +64,47 @@ One DAC code moves 0.065% of Is from one load to the other, a step of 1.24 mV in
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of commit 96078a3 (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/broadrailref.toml), with brr_core from its extracted layout and the other blocks on their schematics, unless its row says otherwise. The limits are the specification's, held in signoff/broadrailref.limits.toml, and current_amp_gain, swap_residual, offset_null and the railoff rows are the design's own, in signoff/broadrailref.toml. Where a row is taken at two temperatures, the worst value is given. The schematic column is `signoff sim --schematic signoff/broadrailref.toml BENCH --corner typical` on the same commit, with every block on its schematic (the start-up at 3.3 V and 27 C). The extracted core adds only capacitance to the schematic's devices, so the DC figures agree to the last digit printed, and the AC figures move with the wiring.
+Every figure below was printed by the clean-clone CI run of commit 9136a94 (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/broadrailref.toml), with brr_core from its extracted layout and the other blocks on their schematics, unless its row says otherwise. The limits are the specification's, held in signoff/broadrailref.limits.toml, and current_amp_gain, swap_residual, offset_null and the railoff rows are the design's own, in signoff/broadrailref.toml. Where a row is taken at two temperatures, the worst value is given. The schematic column is `signoff sim --schematic signoff/broadrailref.toml BENCH --corner typical`, with every block on its schematic (the start-up at 3.3 V and 27 C), on commit 9136a94 for psrr, stability and startup and on commit e254b9e for the DC rows, whose devices have not changed since. The extracted core adds only capacitance to the schematic's devices, so the DC figures agree to the last digit printed, and the AC figures move with the wiring.
 
 | row | limit | typical, schematic | typical | slow | fast |
 |---|---|---|---|---|---|
 | main_typical, VREF after ready (V) | 2.3 to 2.6 | 2.3572 | 2.3572 | | |
 | main_corners, VREF after ready against nominal (%) | within 1.45 | | +0.001 | +0.529 | -0.603 |
-| startup, 10 us ramp to 2.97 V, 0 and 110 C (us) | at most 200 | 171.3 at 3.3 V, 27 C | 181.3 | 184.4 | 179.4 |
-| supply_current after ready (uA) | at most 40 | 10.45 | 10.45 | | |
-| final code of the whole-circuit search, 2.97 V, 0 / 110 C | | | 15 / 15 | 15 / 15 | 15 / 15 |
+| startup, 10 us ramp to 2.97 V, 0 and 110 C (us) | at most 200 | 172.3 at 3.3 V, 27 C | 182.4 | 184.4 | 180.4 |
+| supply_current after ready (uA) | at most 40 | 16.48 | 16.48 | | |
+| final code of the whole-circuit search, 2.97 V, 0 / 110 C | | | 16 / 15 | 15 / 15 | 15 / 15 |
 | nominal, VREF after the DC search against 2.3572 V (%) | within 0.05 | +0.001 | +0.001 | | |
 | mismatch_yield, 40 seeds at 2.97 V, share within 1.45% | at least 0.95 | | | 1.000 at 0 C, 0.975 at 110 C | |
 | error_3sigma, same seeds, stretch (%) | within 0.6 | | | 1.95 at 110 C, missed | |
 | tempco, box, 0 to 110 C at 3.3 V (ppm/C) | at most 60 | 14.8 | 14.8 | 13.0 | 27.2 |
 | psrr_10hz at 2.97 V (dB) | at least 60 | 67.0 | 67.0 | 67.5 | 64.3 |
 | psrr_10hz_stretch (dB) | at least 72 | | 67.0 | 67.5 | 64.3, missed |
-| psrr_1mhz (dB) | at least 25 | 49.9 | 48.7 | 47.0 | 48.9 |
+| psrr_1mhz (dB) | at least 25 | 48.4 | 54.4 | 58.0 | 51.8 |
 | line_regulation, 2.97 to 3.63 V (mV) | at most 2 | 0.19 | 0.19 | 0.17 | 0.28 |
 | npn_vce, largest VCE (V) | at most 1.5 | 1.00 | 1.00 | 1.06 | 0.90 |
-| stability_local, phase margin (deg) | at least 45 | 63.7 | 66.0 | 69.1 | 62.9 |
-| stability_global, peak loop gain (dB) | at most -6 | -11.3 | -10.6 | -9.9 | -11.2 |
+| stability_local, phase margin (deg) | at least 45 | 58.9 | 61.2 | 63.6 | 58.8 |
+| stability_global, peak loop gain (dB) | at most -6 | -10.7 | -10.2 | -9.4 | -10.7 |
 | slow_ramp_start, 1 ms ramp to 2.97 V, 0 and 110 C (%) | within 1.45 | | -0.13 | +0.64 | -0.62 |
 | reset_test, unknown outputs after reset | 0 | 0 | | | |
 | current_amp_gain, K | 5 to 6 | 5.78 | 5.78 | 5.77 | 5.79 |
 | swap_residual, sigma of VREF_A - VREF_B after calibration, 40 seeds (mV) | at most 1.68 | | | 0.35 at 0 C, 0.44 at 110 C | |
 | offset_null, planted offsets, transient against DC code (steps) | at most 1 | | 1 | | |
-| railoff_ready_delay, VREF out of band to ready low (us) | at most 5 | | 2.86 | 2.50 | 2.29 |
+| railoff_ready_delay, VREF out of band to ready low (us) | at most 5 | | 2.77 | 2.60 | 2.25 |
 | railoff_ready_low, samples with ready high while the rail is down | 0 | | 0 | 0 | 0 |
 | railoff_code, second calibration against the first (steps) | at most 1 | | 0 | 0 | 0 |
 | core_vref, VREF at the operating point, signoff/core.toml (V) | 2.3 to 2.6 | | 2.3566 | 2.3691 | 2.3423 |
 
-The signoff/core.toml run ended SIGNOFF PASS, with zero DRC errors and an LVS match, and signoff/broadrailref.toml ended SIGNOFF OPEN, with every miss on the pending list. The CI run took 14 min 37 s on 8 cores that other simulations shared, and 71.5 CPU-minutes (70 min 49 s user, 40 s sys).
+The DC and AC benches hold both track switches closed, as during the search, so vref carries two hold caps (4.4 pF) beside its 10 pF load. After ready both are open. Run that way (benches/brr_search_drive.spice with track_a and track_b low, extracted core), the stability bench gives 70.5 degrees at typical and 74.2 at slow, and psrr_1mhz is 48.8 dB at typical and 53.2 dB at slow. At the fast corner and 3.3 V the operating point of that state did not converge, so the rows are judged with the holds closed.
 
-The typical start-up transient at 3.3 V and 27 C is plotted in doc/plots/startup_typical.png, drawn by scripts/plot_startup.py from `make plots` on commit 96078a3 (extracted core, the other blocks on their schematics). It shows the overshoot after the start-up hands over, which has died down when round 1 samples at about 63 us, and the swap transients of the five rounds. The block figures are in doc/block_results.md.
+The signoff/core.toml run ended SIGNOFF PASS, with zero DRC errors and an LVS match, and signoff/broadrailref.toml ended SIGNOFF OPEN, with every miss on the pending list. The CI run took 13 min 16 s on 8 cores and 76.3 CPU-minutes (75 min 38 s user, 37 s sys).
+
+The typical start-up transient at 3.3 V and 27 C is plotted in doc/plots/startup_typical.png, drawn by scripts/plot_startup.py from `make plots` on commit 9136a94 (extracted core, the other blocks on their schematics). It shows the overshoot after the start-up hands over, which has died down when round 1 samples at about 63 us, and the swap transients of the five rounds. The block figures are in doc/block_results.md.
 
 ### What the calibration removes
 
 Over the 40 seeds of mismatch_yield (extracted core, same CI run) the search takes the sigma of VREF_A - VREF_B from 3.36 to 0.35 mV at 0 C and from 3.38 to 0.44 mV at 110 C, so it nulls the load pair as it should. VREF itself moves much less: its sigma is 7.38 mV before and 7.12 mV after calibration at 0 C, and 10.18 and 9.98 mV at 110 C. The load pair is a small part of VREF's spread. The block runs of doc/block_results.md (spread_budget, schematic, 40 seeds at slow) give the budget by source: the bipolar pair Q1/Q2 4.9 mV at 0 C and 6.8 mV at 110 C, Q4 and Q5 1.4 and 2.0 mV, the resistor ratios 1.4 and 2.0 mV, and the load pair 1.5 mV before calibration and 0.2 mV after. The bipolar pair alone therefore sets the yield. mismatch_yield keeps 39 of 40 at 110 C, with a mean of +0.68% and a sigma of 0.42%. Twice the instances in Q1 and Q2 would put the band edge about 3 sigma away, but would cost every whole-circuit run 1.5 to 2 times its CPU time and the core its layout, and this version keeps 64 instances a cell.
 
-The whole-circuit search lands within one step of the DC search. With load offsets planted in copies of the core (offset_null) three cases end on the DC code and one a code below, and every start-up run ends at 15, the code of the DC search. It took the removal of a swap-bus coupling in the drawn core and a faster local loop (doc/notes/cal-offset-null-gap.md). The comparator stores the offset of its preamplifier while both holds track position A, which brings its offset sigma from 0.68 to 0.041 mV (cmp_offset, 40 seeds), and its budget of offset, noise, kickback and settling closes at 0.17 mV against a quarter step of 0.31 mV at typical, and at 0.28 against 0.35 mV at fast (doc/block_results.md, doc/notes/cmp-offset-autozero.md).
+The whole-circuit search lands within one step of the DC search. With load offsets planted in copies of the core (offset_null) three cases end on the DC code and one a code below. Every start-up run ends at 15 but the one at typical and 0 C, which ends at 16. The DC search gives 15 there, as at 27 C, with its null half-way between 15 and 16 (VREF_A - VREF_B is +0.60 mV at 15 and -0.60 mV at 16), so an error of half a step moves the transient's code. It took the removal of a swap-bus coupling in the drawn core and a faster local loop (doc/notes/cal-offset-null-gap.md). The comparator stores the offset of its preamplifier while both holds track position A, which brings its offset sigma from 0.68 to 0.041 mV (cmp_offset, 40 seeds), and its budget of offset, noise, kickback and settling closes at 0.17 mV against a quarter step of 0.31 mV at typical, and at 0.28 against 0.35 mV at fast (doc/block_results.md, doc/notes/cmp-offset-autozero.md).
 
 Rows not met yet, and parts not built yet, are listed in signoff/pending. They are the model rows, the calibration bench around the model, the OpenROAD flow rows, and the logic and model faults.
 
