@@ -53,7 +53,7 @@ All figures in this section come from the schematic. One DAC code moves one LSB 
 
 The fingers are single long devices with 0.3u gate fingers (0.3u/740u, 0.3u/370u, then one, two and four fingers of 185u), because stacks stall the operating point (doc/notes/dac-stack-convergence.md). Their gate area on lg is about 780 um2, the same as the 0.3u/84u fingers before, so the local loop keeps its margin (doc/notes/dac-gate-load.md). The step used to be 2.6 sigma of the pair, and the search then only removed the DAC's own half step (doc/notes/dac-step-size.md).
 
-The comparator holds VREF in each position on a 2.2 pF MIM cap, with a balance cap of the same size on vref during track B, and amplifies the held difference in an auto-zeroed preamplifier (gain near 18, 4 uA tail) ahead of the StrongARM. Hold B also tracks during track A, so the preamplifier stores its own offset at its output while both holds see the same VREF, and the StrongARM's offset is divided by the gain (doc/notes/cmp-offset-autozero.md). The figures are from the comparator's block benches on the schematic, with the round timing of brr_cal (`signoff sim benches/blocks/blocks.toml BENCH`, 40 seeds for the offset), run before the balance cap was added. With it, cmp_offset without mismatch at typical gives 0.003 mV, against 0.001 mV before. The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so cmp_noise takes .noise of the frozen StrongARM in its integration phase weighted by the sinc squared of its integration time and referred back through the preamplifier's gain, the preamplifier's own noise sampled twice 11 us apart, and the kT/C noise of the holds and of the latch gates.
+The comparator holds VREF in each position on a 2.2 pF MIM cap, with a balance cap of the same size on vref during track B, and amplifies the held difference in an auto-zeroed preamplifier (gain near 18, 4 uA tail) ahead of the StrongARM. Hold B also tracks during track A, so the preamplifier stores its own offset at its output while both holds see the same VREF, and the StrongARM's offset is divided by the gain (doc/notes/cmp-offset-autozero.md). The figures are from the comparator's block benches on the schematic, with the round timing of brr_cal (`signoff sim benches/blocks/blocks.toml BENCH`, 40 seeds for the offset), run on the comparator of commit 9f913b9, before the balance cap was added. With it (commit 9136a94), cmp_offset without mismatch at typical gives 0.003 mV, against 0.001 mV before. The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so cmp_noise takes .noise of the frozen StrongARM in its integration phase weighted by the sinc squared of its integration time and referred back through the preamplifier's gain, the preamplifier's own noise sampled twice 11 us apart, and the kT/C noise of the holds and of the latch gates.
 
 | figure | bench | typical | slow | fast |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ The comparator benches set gmin to 1e-15, because the default gmin drains about 
 
 ### Settling of VREF after a swap
 
-Every swap of the load pair dips VREF, and the local loop brings it back. cal_settle runs three search rounds of brr_top with the round timing of brr_cal (codes 16, 15, 16, 15) and compares the held difference with the DC difference of the same code. The null shift is how far the held difference moves the zero crossing between codes 15 and 16, in mV of VREF_A - VREF_B. A gain error of the held difference does not move the null. With 8 cycles of tracking and the 5 pF Miller cap the shift was -0.37 mV at typical and -1.19 mV at the fast corner on the schematic, and on the extracted core the swap_h bus beside lb added -1.4 mV (doc/notes/layout-swap-bus-coupling.md). The table is for the present core (1.7 pF, shielded swap buses), the auto-zeroed comparator with its balance cap and brr_cal's 9-cycle tracks, on the extracted core (`signoff sim benches/blocks/blocks.toml cal_settle`). Without the balance cap the fast corner gave +0.39 mV (doc/notes/cmp-hold-load-balance.md).
+Every swap of the load pair dips VREF, and the local loop brings it back. cal_settle runs three search rounds of brr_top with the round timing of brr_cal (codes 16, 15, 16, 15) and compares the held difference with the DC difference of the same code. The null shift is how far the held difference moves the zero crossing between codes 15 and 16, in mV of VREF_A - VREF_B. A gain error of the held difference does not move the null. With 8 cycles of tracking and the 5 pF Miller cap the shift was -0.37 mV at typical and -1.19 mV at the fast corner on the schematic, and on the extracted core the swap_h bus beside lb added -1.4 mV (doc/notes/layout-swap-bus-coupling.md). The table is for the present core (1.7 pF, shielded swap buses), the auto-zeroed comparator with its balance cap and brr_cal's 9-cycle tracks, on the extracted core (`signoff sim benches/blocks/blocks.toml cal_settle` on the netlists of commit 9136a94). Without the balance cap the fast corner gave +0.39 mV (doc/notes/cmp-hold-load-balance.md).
 
 | figure, 9 us tracks | bench | typical | slow | fast | slow-fast cross | fast-slow cross |
 |---|---|---|---|---|---|---|
