@@ -1,9 +1,9 @@
 // Real-number model of the reference as brr_cal sees it. VREF is the core's
-// equation, 2.3 VBE plus the PTAT gain times the voltage across R1, where that
-// voltage is VT ln 8 plus the load pair's offset in the present swap position
-// and the DAC's share of it. The two holds, the comparator and the start-up are
-// behavioural. benches/model.sh fits every parameter from transistor-level runs;
-// the defaults are one such fit at the typical corner (seed 1, extracted core).
+// equation, 2.3 VBE plus the PTAT gain times VT ln 8, plus the load pair's offset
+// across R1 in the present swap position, with the DAC's share of it, times the
+// gain from R1 to VREF. The two holds, the comparator and the start-up are
+// behavioural. benches/model.sh fits every parameter from transistor-level runs
+// at its corner and seed; the defaults are its fit at typical, sample 1.
 
 `timescale 1ns / 1ps
 
@@ -11,37 +11,44 @@ module brr_model #(
     // temperature of the run
     parameter real TEMP_C = 27.0,
 
-    // VBE of Q4, VG0 - (VG0 - VBE_FIT) T/T_FIT - ETA VT ln(T/T_FIT), fitted at 0, 55, 110 C
-    parameter real TEMP_FIT_C = 55.0,
-    parameter real VBE_FIT = 0.6597,
-    parameter real VG0 = 1.1724,
-    parameter real ETA = 3.72,
+    // VBE of Q4, VG0 - (VG0 - VBE_FIT) T/T_FIT - ETA VT ln(T/T_FIT), through three temperatures
+    parameter real TEMP_FIT_C = 27.0,
+    parameter real VBE_FIT = 0.6179,
+    parameter real VG0 = 0.9782,
+    parameter real ETA = 3.302,
 
-    // chain: (2 + Ra/Rb) and 1 + (R2 + Rlow + Rtrim)/R1 at trim 32, from node voltages
-    parameter real VBE_MULT = 2.318,
-    parameter real PTAT_GAIN = 16.73,
-    parameter real TRIM_GAIN_STEP = 0.0497,
+    // chain at trim 32, fitted together on VREF through the same three temperatures
+    // These are effective values. The node voltages at 27 C alone give 2.32 and 16.9,
+    // but that pair misses VREF at 110 C by several millivolts.
+    parameter real VBE_MULT = 2.185,
+    parameter real PTAT_GAIN = 18.334,
+
+    // Rtrim LSB, from the bit 5 segment over R1
+    parameter real TRIM_GAIN_STEP = 0.04158,
 
     // voltage across R1 beyond VT ln 8 at DAC code 16, swap low (A) and high (B)
-    parameter real OFFSET_A = 0.0,
-    parameter real OFFSET_B = 0.0,
+    parameter real OFFSET_A = 1.025e-3,
+    parameter real OFFSET_B = 1.264e-3,
 
     // change of that voltage per DAC code in each position
-    parameter real DAC_SLOPE_A = -36.0e-6,
-    parameter real DAC_SLOPE_B = 36.0e-6,
+    parameter real DAC_SLOPE_A = -33.92e-6,
+    parameter real DAC_SLOPE_B = 33.84e-6,
+
+    // VREF per volt across R1 beyond VT ln 8, through every DAC code of both positions
+    parameter real OFFSET_GAIN = 18.366,
 
     // rail
     parameter real VDD_FIT = 3.3,
-    parameter real LINE_SLOPE = 0.3e-3,
+    parameter real LINE_SLOPE = -0.39e-3,
 
     // comparator: decision high when held A exceeds held B by more than this
-    parameter real CMP_OFFSET = 0.0,
-    parameter real CMP_DELAY_NS = 50.0,
+    parameter real CMP_OFFSET = 54.7e-6,
+    parameter real CMP_DELAY_NS = 46.4,
 
     // start-up: released once the rail passes VDD_RELEASE, bias_ok T_BIAS_OK_NS later
-    parameter real VDD_RELEASE = 2.0,
-    parameter real TAU_START_NS = 4000.0,
-    parameter real T_BIAS_OK_NS = 12000.0,
+    parameter real VDD_RELEASE = 1.478,
+    parameter real TAU_START_NS = 2008.0,
+    parameter real T_BIAS_OK_NS = 7222.0,
     parameter real UPDATE_NS = 50.0
 ) (
     input  real        vdd,
@@ -60,7 +67,7 @@ module brr_model #(
     localparam real KELVIN = 273.15;
 
     real t_kelvin, t_fit_kelvin, vt;
-    real vbe, ptat_gain, offset, across_r1, vref_settled;
+    real vbe, trim_step, offset, vref_settled;
 
     // core equation
     always @* begin
@@ -71,14 +78,15 @@ module brr_model #(
         vbe = VG0 - (VG0 - VBE_FIT) * t_kelvin / t_fit_kelvin
               - ETA * vt * $ln(t_kelvin / t_fit_kelvin);
 
-        ptat_gain = PTAT_GAIN + TRIM_GAIN_STEP * ($itor(trim) - 32.0);
+        trim_step = TRIM_GAIN_STEP * ($itor(trim) - 32.0);
 
         offset = swap ? OFFSET_B + DAC_SLOPE_B * ($itor(dac) - 16.0)
                       : OFFSET_A + DAC_SLOPE_A * ($itor(dac) - 16.0);
 
-        across_r1 = vt * $ln(8.0) + offset;
-
-        vref_settled = VBE_MULT * vbe + ptat_gain * across_r1 + LINE_SLOPE * (vdd - VDD_FIT);
+        vref_settled = VBE_MULT * vbe
+                     + (PTAT_GAIN + trim_step) * vt * $ln(8.0)
+                     + OFFSET_GAIN * offset
+                     + LINE_SLOPE * (vdd - VDD_FIT);
     end
 
     // start-up
