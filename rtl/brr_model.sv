@@ -18,8 +18,8 @@ module brr_model #(
     parameter real ETA = 3.302,
 
     // chain at trim 32, fitted together on VREF through the same three temperatures
-    // These are effective values. The node voltages at 27 C alone give 2.32 and 16.9,
-    // but that pair misses VREF at 110 C by several millivolts.
+    // These are effective values. The node voltages at 27 C alone give 2.31 and 16.9,
+    // but that pair misses VREF at 110 C by about 15 mV.
     parameter real VBE_MULT = 2.185,
     parameter real PTAT_GAIN = 18.334,
 
