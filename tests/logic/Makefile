@@ -1,17 +1,21 @@
-# brr_cal tests in Icarus, and the Yosys check for latches
+# brr_cal tests in Icarus, the calibration bench and the Yosys check for latches
 ROOT  := ../..
 BUILD := $(ROOT)/build/logic
 RTL   := $(ROOT)/rtl/brr_cal.sv
 
-.PHONY: all bench reset synth
+.PHONY: all bench reset calbench synth
 
-all: bench reset synth
+all: bench reset calbench synth
 
 bench: $(BUILD)/tb_brr_cal.vvp
 	vvp -n $<
 
 reset: $(BUILD)/tb_brr_cal_reset.vvp
 	vvp -n $<
+
+# one compile and run for each case of the case file
+calbench:
+	python3 calbench.py $(ROOT)/tests/cases/calbench.txt $(BUILD)/calbench
 
 $(BUILD)/%.vvp: %.sv $(RTL)
 	mkdir -p $(BUILD)

@@ -129,7 +129,7 @@ Other targets while designing:
 | `make tempco`, `line`, `headroom`, `stability`, `slowramp`, `gain`, `railoff`, `offset_null` | one bench at CORNER |
 | `make layout lvs pex` | the core's GDS, Magic and KLayout DRC, netgen LVS and C-only extraction into build/layout/ |
 | `make plots-layout`, `make check-rules` | the layout plot, and the LU.b and wide-metal spacing figures of the core |
-| `make logic` | the controller's Icarus tests and the latch check |
+| `make logic` | the controller's Icarus tests, the calibration bench around the model and the latch check |
 
 ## Verification
 
