@@ -34,7 +34,7 @@ module brr_model #(
     parameter real DAC_SLOPE_A = -33.92e-6,
     parameter real DAC_SLOPE_B = 33.84e-6,
 
-    // VREF per volt across R1 beyond VT ln 8, through every DAC code of both positions
+    // VREF per volt across R1 beyond VT ln 8 at trim 32, through every DAC code of both positions
     parameter real OFFSET_GAIN = 18.366,
 
     // rail
@@ -85,7 +85,7 @@ module brr_model #(
 
         vref_settled = VBE_MULT * vbe
                      + (PTAT_GAIN + trim_step) * vt * $ln(8.0)
-                     + OFFSET_GAIN * offset
+                     + (OFFSET_GAIN + trim_step) * offset
                      + LINE_SLOPE * (vdd - VDD_FIT);
     end
 

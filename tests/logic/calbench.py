@@ -28,7 +28,7 @@ KEYS = {
     "deadline": ("DEADLINE_US", float),
 }
 POSITIVE = ("vdd", "ramp", "dip", "reset", "reset_us", "deadline")
-MODEL_PARAMETERS = ("DAC_SLOPE_A", "DAC_SLOPE_B", "OFFSET_B", "PTAT_GAIN")
+MODEL_PARAMETERS = ("DAC_SLOPE_A", "DAC_SLOPE_B", "OFFSET_B", "OFFSET_GAIN")
 
 COMPILE_SECONDS = 60
 RUN_SECONDS = 120

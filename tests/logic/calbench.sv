@@ -9,7 +9,7 @@ module calbench #(
     parameter real DAC_SLOPE_A = 0.0,
     parameter real DAC_SLOPE_B = 0.0,
     parameter real OFFSET_B = 0.0,
-    parameter real PTAT_GAIN = 0.0,
+    parameter real OFFSET_GAIN = 0.0,
 
     // load-pair offset in DAC codes, so the null sits at 16 + OFFSET_CODES
     parameter real OFFSET_CODES = 0.0,
@@ -75,8 +75,8 @@ module calbench #(
         .OFFSET_B   (OFFSET_B),
         .DAC_SLOPE_A(DAC_SLOPE_A),
         .DAC_SLOPE_B(DAC_SLOPE_B),
-        .PTAT_GAIN  (PTAT_GAIN),
-        .CMP_OFFSET (CMP_OFFSET_CODES * PTAT_GAIN * (DAC_SLOPE_B - DAC_SLOPE_A))
+        .OFFSET_GAIN(OFFSET_GAIN),
+        .CMP_OFFSET (CMP_OFFSET_CODES * OFFSET_GAIN * (DAC_SLOPE_B - DAC_SLOPE_A))
     ) model (
         .vdd     (vdd),
         .trim    (trim),
@@ -132,7 +132,7 @@ module calbench #(
 
     // expected search
     function automatic real gain();
-        return model.PTAT_GAIN + model.TRIM_GAIN_STEP * (real'(TRIM) - 32.0);
+        return model.OFFSET_GAIN + model.TRIM_GAIN_STEP * (real'(TRIM) - 32.0);
     endfunction
 
     // held A minus held B beyond the comparator offset, from the model's equation

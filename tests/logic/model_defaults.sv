@@ -23,7 +23,7 @@ module model_defaults;
         $display("DAC_SLOPE_A %.17g", model.DAC_SLOPE_A);
         $display("DAC_SLOPE_B %.17g", model.DAC_SLOPE_B);
         $display("OFFSET_B %.17g", model.OFFSET_B);
-        $display("PTAT_GAIN %.17g", model.PTAT_GAIN);
+        $display("OFFSET_GAIN %.17g", model.OFFSET_GAIN);
         $finish(0);
     end
 

@@ -15,7 +15,7 @@ A case file that cannot be parsed, a compile error, a run that prints no summary
 
 ### Expected codes
 
-Each case works out its own code from the model's equation. For every trial code of the successive approximation we take VREF_A - VREF_B from the instance's parameters, subtract the comparator offset, and keep the bit when the rest is positive. Offsets are written in DAC codes. The bench converts them with the model's own DAC slopes and PTAT gain, which model_defaults.sv reads from brr_model before the cases are compiled, so a case keeps its meaning when the fitted defaults change. For example, `offset=5.4` puts the null at code 21.4 and the search ends at 21, whatever the slopes are.
+Each case works out its own code from the model's equation. For every trial code of the successive approximation we take VREF_A - VREF_B from the instance's parameters, subtract the comparator offset, and keep the bit when the rest is positive. Offsets are written in DAC codes. The bench converts them with the model's own DAC slopes and its gain from R1 to VREF, which model_defaults.sv reads from brr_model before the cases are compiled, so a case keeps its meaning when the fitted defaults change. For example, `offset=5.4` puts the null at code 21.4 and the search ends at 21, whatever the slopes are.
 
 The holds also see the tail of the start-up envelope and, on a slow ramp, the rail still rising between the two samples. Both are far below 0.05 code, so a case whose trial codes come closer than that to the null fails as undecidable rather than passing by chance.
 
