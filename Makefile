@@ -10,7 +10,7 @@ JOBS    ?= $(shell echo $$(( $$(nproc) + 2 )))
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 COSIM := build/rtl/brr_cal_cosim.vvp
 
-.PHONY: all rtl tran mc psrr line tempco stability headroom slowramp gain railoff offset_null logic test signoff plots clean
+.PHONY: all rtl tran mc psrr line tempco stability headroom slowramp gain railoff offset_null model logic logic-rtl test signoff plots clean
 
 all: rtl
 
@@ -45,12 +45,29 @@ build/venv/bin/python:
 	python3 -m venv build/venv
 	build/venv/bin/pip install -q matplotlib
 
-# controller tests in Icarus
-logic:
+# model fitted from the transistors at one corner, compared seed by seed
+MODEL_SEEDS ?= 8
+MODEL_RUNS  := build/signoff/broadrailref.sim.model/spec/model
+
+model: pex
+	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) model --corner $(CORNER) --samples $(MODEL_SEEDS) $(AT)
+	@printf '%-36s %6s %6s %10s\n' run transistors model error_mv
+	@for run in $(MODEL_RUNS)/*/; do \
+	  awk -v run=$$(basename $$run) '$$2 == "=" { value[$$1] = $$3 } \
+	    END { printf "%-36s %6s %6s %10s\n", run, value["code_transistors"], value["code_model"], value["vref_error_mv"] }' \
+	    $$run/command.log; \
+	done
+
+# controller tests, calibration bench and reset test in Icarus, then the OpenROAD flow
+logic: logic-rtl
+	sh flow/run.sh
+
+logic-rtl:
 	$(MAKE) -C tests/logic
 
 # project tests, the drawn core, then the whole sign-off of both configurations
-test: rtl logic test-rules layout lvs pex check-rules signoff
+# The flow runs once, as bench flow of the sign-off.
+test: rtl logic-rtl test-rules layout lvs pex check-rules signoff
 
 signoff: rtl pex
 	$(SIGNOFF) run -j $(JOBS) signoff/core.toml
