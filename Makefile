@@ -67,7 +67,7 @@ logic-rtl:
 
 # project tests, the drawn core, then the whole sign-off of both configurations
 # The flow runs once, as bench flow of the sign-off.
-test: rtl logic-rtl test-rules layout lvs pex check-rules signoff
+test: rtl logic-rtl test-rules test-scripts layout lvs pex check-rules signoff
 
 signoff: rtl pex
 	$(SIGNOFF) run -j $(JOBS) signoff/core.toml
@@ -84,7 +84,7 @@ MAGIC      := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 CORE_DIR   := build/layout
 CORE_GDS   := $(CORE_DIR)/brr_core.gds
 
-.PHONY: layout lvs pex plots-layout check-rules test-rules
+.PHONY: layout lvs pex plots-layout check-rules test-rules test-scripts
 
 layout: $(CORE_DIR)/drc.ok
 
@@ -129,3 +129,9 @@ check-rules: $(CORE_GDS) scripts/check_rules.py
 
 test-rules:
 	$(PYTHON_EXE) tests/layout/test_check_rules.py
+
+# the model fit, the flow's figures and the calibration bench's case files
+test-scripts: rtl
+	python3 tests/model/test_model_fit.py
+	python3 tests/flow/test_figures.py
+	python3 tests/logic/test_calbench.py

@@ -52,26 +52,4 @@ for corner in slow fast; do
 done
 
 # figures
-worst() {
-    awk -v name="$1" '
-        $1 == name && $2 == "=" && $3 ~ /^-?[0-9]+(\.[0-9]+)?$/ {
-            found++
-            if (found == 1 || $3 + 0 < low) low = $3 + 0
-        }
-        END {
-            if (found != 2) exit 1
-            printf "%s = %.3f\n", name, low
-        }' "$work/timing_slow.log" "$work/timing_fast.log" || fail "no $1 in $work/timing_slow.log and timing_fast.log"
-}
-worst setup_slack_ns
-worst hold_slack_ns
-
-python3 - "$logs/5_2_route.json" <<'PYTHON' || fail "no detailed-route violation count in $logs/5_2_route.json"
-import json
-import sys
-
-count = json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"]
-if not isinstance(count, int) or count < 0:
-    sys.exit(1)
-print(f"route_violations = {count}")
-PYTHON
+python3 "$root/flow/figures.py" "$work/timing_slow.log" "$work/timing_fast.log" "$logs/5_2_route.json"
