@@ -10,7 +10,7 @@ JOBS    ?= $(shell echo $$(( $$(nproc) + 2 )))
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 COSIM := build/rtl/brr_cal_cosim.vvp
 
-.PHONY: all rtl tran mc psrr line tempco stability headroom slowramp gain railoff offset_null model logic logic-rtl test signoff plots clean
+.PHONY: all rtl tran mc psrr line tempco stability headroom slowramp gain railoff offset_null model logic logic-rtl test signoff plots noise clean
 
 all: rtl
 
@@ -34,16 +34,36 @@ psrr line tempco stability headroom slowramp gain: pex
 railoff offset_null: rtl pex
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) $(AT)
 
-# datasheet plot from the typical start-up transient
-PLOT_RUN := build/signoff/broadrailref.sim.startup/spec/startup/typical_temp_27.0_vdd_3.3
+# datasheet plots, each from its own runs under build/plots
+PLOT_DIR    := build/plots
+PLOT_PYTHON := build/venv/bin/python
+CORNERS     := typical slow fast
+STARTUP_RUN := $(PLOT_DIR)/startup/spec/startup/typical_temp_27.0_vdd_3.3
+TEMPCO_RUNS := $(foreach corner,$(CORNERS),$(PLOT_DIR)/tempco/spec/tempco/$(corner)_vdd_3.3)
+PSRR_RUNS   := $(foreach corner,$(CORNERS),$(PLOT_DIR)/psrr/spec/psrr/$(corner)) \
+               $(foreach corner,typical fast,$(PLOT_DIR)/psrr/spec/psrr/$(corner)_vdd_2.97)
+MC_RUNS     := $(PLOT_DIR)/mc/spec/mc
 
-plots: rtl pex build/venv/bin/python
-	$(SIGNOFF) sim $(CONFIG) startup --corner typical --at temp=27 --at vdd=3.3
-	build/venv/bin/python scripts/plot_startup.py $(PLOT_RUN)/waves.txt doc/plots/startup_typical.png
+# The nominal row of mc is defined at typical and misses at slow, so signoff
+# exits 1 on the mc runs. plot_calibration.py checks every seed's run instead.
+plots: rtl pex plots-layout $(PLOT_PYTHON)
+	$(SIGNOFF) sim --out $(PLOT_DIR)/startup $(CONFIG) startup --corner typical --at temp=27 --at vdd=3.3
+	$(SIGNOFF) sim -j $(JOBS) --out $(PLOT_DIR)/tempco $(CONFIG) tempco --corner typical,slow,fast
+	$(SIGNOFF) sim -j $(JOBS) --out $(PLOT_DIR)/psrr $(CONFIG) psrr --corner typical,slow,fast
+	-$(SIGNOFF) sim -j $(JOBS) --out $(PLOT_DIR)/mc $(CONFIG) mc --corner slow --samples $(SEEDS)
+	$(PLOT_PYTHON) scripts/plot_startup.py $(STARTUP_RUN)/waves.txt doc/plots/startup_typical.png
+	$(PLOT_PYTHON) scripts/plot_tempco.py doc/plots/vref_temperature.png $(TEMPCO_RUNS)
+	$(PLOT_PYTHON) scripts/plot_psrr.py doc/plots/psrr.png $(PSRR_RUNS)
+	$(PLOT_PYTHON) scripts/plot_calibration.py doc/plots/vref_calibration.png $(MC_RUNS) \
+		--samples $(SEEDS) --temps 0,110
 
-build/venv/bin/python:
+$(PLOT_PYTHON):
 	python3 -m venv build/venv
 	build/venv/bin/pip install -q matplotlib
+
+# VREF output noise, an estimate from .noise, and one rppd strip against 4kTR
+noise: pex
+	$(SIGNOFF) sim benches/blocks/blocks.toml noise noise_rppd --corner $(CORNER)
 
 # model fitted from the transistors at one corner, compared seed by seed
 MODEL_SEEDS ?= 8

@@ -7,6 +7,7 @@ Vdd vdd 0 dc {vdd} ac 1
 .control
 ac dec 20 1 10meg
 let rejection = -db(v(vref))
+wrdata psrr.txt rejection
 meas ac psrr_10hz_db find rejection at=10
 meas ac psrr_1mhz_db find rejection at=1e6
 meas ac psrr_worst_db min rejection from=1 to=10e6

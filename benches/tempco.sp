@@ -9,6 +9,7 @@ Vdd vdd 0 {vdd}
 .control
 * temperature sweep at the calibrated code
 dc temp 0 110 5
+wrdata tempco.txt v(vref)
 let vmax = vecmax(v(vref))
 let vmin = vecmin(v(vref))
 let vmean = mean(v(vref))

@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""VREF against temperature from tempco runs: plot_tempco.py OUT.png RUN_DIR..."""
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+TEMPERATURES = [5.0 * step for step in range(23)]
+
+
+def read_sweep(path):
+    temperature, vref = [], []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) != 2:
+                raise ValueError(f"{path}: expected 2 fields, got {len(fields)}")
+            temperature.append(float(fields[0]))
+            vref.append(float(fields[1]))
+    if len(temperature) != len(TEMPERATURES) or any(
+            abs(got - want) > 1e-6 for got, want in zip(temperature, TEMPERATURES)):
+        raise ValueError(f"{path}: sweep is not 0 to 110 C in 5 C steps")
+    return temperature, vref
+
+
+def read_figures(path):
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("Error"):
+                raise ValueError(f"{path}: {line.strip()}")
+            match = re.match(r"^(\w+) = (\S+)$", line.strip())
+            if match:
+                figures[match.group(1)] = match.group(2)
+    for name in ("code", "tc_ppm"):
+        if name not in figures:
+            raise ValueError(f"{path}: no {name}")
+    return figures
+
+
+def main(target, runs):
+    figure, axes = plt.subplots(figsize=(6.5, 4.2))
+    for run in runs:
+        temperature, vref = read_sweep(os.path.join(run, "tempco.txt"))
+        figures = read_figures(os.path.join(run, "run.log"))
+        corner = os.path.basename(os.path.normpath(run)).split("_")[0]
+        label = f"{corner}, code {figures['code']}, {float(figures['tc_ppm']):.1f} ppm/C"
+        axes.plot(temperature, vref, marker=".", label=label)
+        print(f"{corner}: vref {min(vref):.5f} to {max(vref):.5f} V, "
+              f"span {1e3 * (max(vref) - min(vref)):.2f} mV, tc {figures['tc_ppm']} ppm/C")
+
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("VREF (V)")
+    axes.set_xlim(0, 110)
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="best", fontsize="small")
+    axes.set_title("VREF after calibration, 3.3 V, extracted core")
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 3:
+        sys.exit("usage: plot_tempco.py OUT.png RUN_DIR...")
+    try:
+        main(sys.argv[1], sys.argv[2:])
+    except (OSError, ValueError) as error:
+        sys.exit(f"plot_tempco: {error}")

@@ -98,11 +98,39 @@ The DC and AC benches hold both track switches closed, as during the search, so 
 
 The signoff/core.toml run ended SIGNOFF PASS, with zero DRC errors and an LVS match, and signoff/broadrailref.toml ended SIGNOFF OPEN, with every miss on the pending list. The CI run took 13 min 16 s on 8 cores and 76.3 CPU-minutes (75 min 38 s user, 37 s sys).
 
-The typical start-up transient at 3.3 V and 27 C is plotted in doc/plots/startup_typical.png, drawn by scripts/plot_startup.py from `make plots` on commit 9136a94 (extracted core, the other blocks on their schematics). It shows the overshoot after the start-up hands over, which has died down when round 1 samples at about 63 us, and the swap transients of the five rounds. The block figures are in doc/block_results.md.
+### Plots
+
+The datasheet plots in doc/plots/ are drawn by `make plots`, which runs the benches below into build/plots/ and then one script for each plot, with the extracted core and the other blocks on their schematics. The figures in the last column are those of the plotted runs, on the circuit of commit 9b59090. The bench decks only gained the wrdata lines that the scripts read, and print the same figures as before to the last digit.
+
+| plot | file | bench and runs | what it shows |
+|---|---|---|---|
+| start-up and calibration, typical, 3.3 V, 27 C | doc/plots/startup_typical.png | startup, scripts/plot_startup.py | ready at 172.4 us, final code 15, 16.48 uA after ready |
+| VREF against temperature after calibration, 3.3 V | doc/plots/vref_temperature.png | tempco at typical, slow and fast, scripts/plot_tempco.py | VREF spans 3.83 mV at typical (2.3536 to 2.3574 V), 3.38 mV at slow and 7.03 mV at fast, that is 14.8, 13.0 and 27.2 ppm/C, all at code 15 |
+| PSRR from 10 Hz to 10 MHz into 10 pF | doc/plots/psrr.png | psrr at each corner's own rail and at 2.97 V, scripts/plot_psrr.py | 71.2, 67.5 and 71.2 dB at 10 Hz on the corners' own rails, 67.0 and 64.3 dB at 2.97 V for typical and fast, 54.4, 58.0 and 51.8 dB at 1 MHz, least 27.1 dB near 60 kHz at slow |
+| VREF and VREF_A - VREF_B before and after calibration | doc/plots/vref_calibration.png | mc at slow, 2.97 V, 0 and 110 C, 40 seeds, scripts/plot_calibration.py | sigma of VREF 7.38 mV before and 7.12 mV after at 0 C, 10.18 and 9.98 mV at 110 C, sigma of VREF_A - VREF_B 3.36 to 0.35 mV and 3.38 to 0.44 mV, 40 and 39 of 40 seeds within the band after calibration |
+| layout of brr_core | doc/plots/core_layout.png | `make plots-layout`, scripts/plot_layout.py | |
+
+The start-up plot shows the overshoot after the start-up hands over, which has died down when round 1 samples at about 63 us, and the swap transients of the five rounds. The PSRR plot draws each corner at its own rail, and typical and fast again at 2.97 V (dashed), where psrr_10hz is judged. The rejection dips to about 27 dB between 60 and 100 kHz, near the local loop's crossover, and rises again above it, with a narrow peak between 1 and 3 MHz. The block figures are in doc/block_results.md.
+
+### Output noise
+
+The noise of VREF is estimated with ngspice's .noise at the operating point of the psrr bench (trim code 32, DAC code 16, both holds tracking, 10 pF, extracted core), from benches/blocks/noise.sp through `make noise CORNER=...`. These are small-signal estimates at one operating point, not a measured or transient figure.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| density at 10 Hz (nV/sqrt(Hz)) | 3896 | 3749 | 4622 |
+| density at 1 kHz (nV/sqrt(Hz)) | 579 | 577 | 634 |
+| 0.1 to 10 Hz (uV rms) | 31.5 | 30.3 | 37.4 |
+| share of the 0.1 to 10 Hz power from MOS flicker noise (%) | 98.64 | 98.68 | 98.57 |
+| share of the 0.1 to 10 Hz power from the rppd resistors (%) | 1.18 | 1.11 | 1.28 |
+
+Below 10 Hz nearly all of the noise is flicker noise of the load pair (MP7 and MP8, 98.6 to 98.7% of the power at every corner, summed from the generator list that the bench writes). The calibration nulls the pair's offset once at start-up, so its 1/f noise is still there after ready. If the low-frequency noise has to come down, the pair's gate area is the lever.
+
+The kit's rppd resistors do make noise in .noise. One 1u/20u unit strip carrying 10 uA on its own (benches/blocks/noise_rppd.sp) gives 9.30 nV/sqrt(Hz) at 100 kHz at typical against 9.29 nV/sqrt(Hz) from 4kTR with its 5208 ohm at 27 C, within 0.2% at every corner, and 48 nV/sqrt(Hz) of 1/f noise at 10 Hz. In the reference the strips' generators are part of the sums above, mostly as 1/f noise.
 
 ### What the calibration removes
 
-Over the 40 seeds of mismatch_yield (extracted core, same CI run) the search takes the sigma of VREF_A - VREF_B from 3.36 to 0.35 mV at 0 C and from 3.38 to 0.44 mV at 110 C, so it nulls the load pair as it should. VREF itself moves much less: its sigma is 7.38 mV before and 7.12 mV after calibration at 0 C, and 10.18 and 9.98 mV at 110 C. The load pair is a small part of VREF's spread. The block runs of doc/block_results.md (spread_budget, schematic, 40 seeds at slow) give the budget by source: the bipolar pair Q1/Q2 4.9 mV at 0 C and 6.8 mV at 110 C, Q4 and Q5 1.4 and 2.0 mV, the resistor ratios 1.4 and 2.0 mV, and the load pair 1.5 mV before calibration and 0.2 mV after. The bipolar pair alone therefore sets the yield. mismatch_yield keeps 39 of 40 at 110 C, with a mean of +0.68% and a sigma of 0.42%. Twice the instances in Q1 and Q2 would put the band edge about 3 sigma away, but would cost every whole-circuit run 1.5 to 2 times its CPU time and the core its layout, and this version keeps 64 instances a cell.
+Over the 40 seeds of mismatch_yield (extracted core, the CI run of commit 9136a94, and doc/plots/vref_calibration.png) the search takes the sigma of VREF_A - VREF_B from 3.36 to 0.35 mV at 0 C and from 3.38 to 0.44 mV at 110 C, so it nulls the load pair as it should. VREF itself moves much less: its sigma is 7.38 mV before and 7.12 mV after calibration at 0 C, and 10.18 and 9.98 mV at 110 C. The load pair is a small part of VREF's spread. The block runs of doc/block_results.md (spread_budget, schematic, 40 seeds at slow) give the budget by source: the bipolar pair Q1/Q2 4.9 mV at 0 C and 6.8 mV at 110 C, Q4 and Q5 1.4 and 2.0 mV, the resistor ratios 1.4 and 2.0 mV, and the load pair 1.5 mV before calibration and 0.2 mV after. The bipolar pair alone therefore sets the yield. mismatch_yield keeps 39 of 40 at 110 C, with a mean of +0.68% and a sigma of 0.42%. Twice the instances in Q1 and Q2 would put the band edge about 3 sigma away, but would cost every whole-circuit run 1.5 to 2 times its CPU time and the core its layout, and this version keeps 64 instances a cell.
 
 The whole-circuit search lands within one step of the DC search. With load offsets planted in copies of the core (offset_null) three cases end on the DC code and one a code below. Every start-up run ends at 15 but the one at typical and 0 C, which ends at 16. The DC search gives 15 there, as at 27 C, with its null half-way between 15 and 16 (VREF_A - VREF_B is +0.60 mV at 15 and -0.60 mV at 16), so an error of half a step moves the transient's code. It took the removal of a swap-bus coupling in the drawn core and a faster local loop (doc/notes/cal-offset-null-gap.md). The comparator stores the offset of its preamplifier while both holds track position A, which brings its offset sigma from 0.68 to 0.041 mV (cmp_offset, 40 seeds), and its budget of offset, noise, kickback and settling closes at 0.17 mV against a quarter step of 0.31 mV at typical, and at 0.28 against 0.35 mV at fast (doc/block_results.md, doc/notes/cmp-offset-autozero.md).
 
@@ -129,6 +157,8 @@ Other targets while designing:
 | `make tempco`, `line`, `headroom`, `stability`, `slowramp`, `gain`, `railoff`, `offset_null` | one bench at CORNER |
 | `make layout lvs pex` | the core's GDS, Magic and KLayout DRC, netgen LVS and C-only extraction into build/layout/ |
 | `make plots-layout`, `make check-rules` | the layout plot, and the LU.b and wide-metal spacing figures of the core |
+| `make plots JOBS=4` | every datasheet plot from its own runs, about 24 CPU-minutes, most of them in the 80 runs of mc |
+| `make noise CORNER=fast` | VREF's output noise from .noise, and one rppd strip against 4kTR |
 | `make logic` | the controller's Icarus tests, the calibration bench around the model and the latch check |
 
 ## Verification
