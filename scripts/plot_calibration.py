@@ -5,73 +5,15 @@ usage: plot_calibration.py OUT.png MC_DIR --samples 40 --temps 0,110
 """
 import argparse
 import os
-import re
 import statistics
 import sys
+
+from mc_runs import collect, read_figures, read_params, spread
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-
-FOLDER = re.compile(r"^(\w+?)_temp_([-\d.]+)_vdd_([\d.]+)_sample_(\d+)$")
-
-
-def read_figures(path):
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            if line.startswith("Error"):
-                raise ValueError(f"{path}: {line.strip()}")
-            match = re.match(r"^(\w+) = (\S+)$", line.strip())
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    for name in ("vref_before_v", "vref_after_v", "swap_before_mv", "swap_after_mv"):
-        if name not in figures:
-            raise ValueError(f"{path}: no {name}")
-    return figures
-
-
-def read_params(path):
-    """Parameters of a run deck and of the parameter file that it includes."""
-    params = {}
-    sources = [path]
-    while sources:
-        with open(sources.pop()) as handle:
-            for line in handle:
-                line = line.strip()
-                match = re.match(r'^\.include "?([^"]*brr_params\.spice)"?$', line)
-                if match:
-                    sources.append(match.group(1))
-                match = re.match(r"^\.param (\w+) ?= ?(\S+)$", line)
-                if match:
-                    params[match.group(1)] = match.group(2)
-    for name in ("vref_nominal", "band_pct"):
-        if name not in params:
-            raise ValueError(f"{path}: no {name}")
-    return float(params["vref_nominal"]), float(params["band_pct"])
-
-
-def collect(folder, samples, temperatures):
-    runs = {temperature: {} for temperature in temperatures}
-    corner = vdd = None
-    for name in sorted(os.listdir(folder)):
-        match = FOLDER.match(name)
-        if not match:
-            continue
-        temperature = float(match.group(2))
-        if temperature not in runs:
-            raise ValueError(f"{folder}/{name}: temperature not asked for")
-        corner, vdd = match.group(1), match.group(3)
-        runs[temperature][int(match.group(4))] = os.path.join(folder, name)
-    for temperature, found in runs.items():
-        if sorted(found) != list(range(1, samples + 1)):
-            raise ValueError(f"{folder}: {len(found)} of {samples} samples at {temperature:g} C")
-    return corner, vdd, runs
-
-
-def spread(values):
-    return min(values), max(values), statistics.stdev(values)
 
 
 def main():

@@ -6,7 +6,7 @@ The reference core does not hang from the rail. A current amplifier of gain K fe
 
     VREF = (2 + Ra/Rb) VBE + (1 + (R2 + Rlow + Rtrim)/R1) VT ln 8
 
-with Q5 as a VBE multiplier, which puts the zero-TC point near 2.4 V. At power-up a successive-approximation controller (rtl/brr_cal.sv) swaps the amplifier's PMOS load pair, holds VREF of both positions on matched caps, and sets a 5-bit offset DAC until an auto-zeroed comparator sees them equal. The datasheet figures below are from transistor-level runs, with the core drawn and extracted.
+with Q5 as a VBE multiplier, which puts the zero-TC point near 2.4 V. At power-up a successive-approximation controller (rtl/brr_cal.sv) swaps the amplifier's PMOS load pair, holds VREF of both positions on matched caps, and sets a 5-bit offset DAC until an auto-zeroed comparator sees them equal. The figures below are from transistor-level runs, with the core drawn and extracted. The datasheet is doc/datasheet.md.
 
 ```
  vdd ──┬────────────────┬─────────────────────────┐
@@ -25,6 +25,46 @@ with Q5 as a VBE multiplier, which puts the zero-TC point near 2.4 V. At power-u
  vdd_logic ── level shifters ◄──► calibration controller (1 MHz)
 ```
 
+## Results
+
+Every figure below was printed by the clean-clone CI run of commit 2708021 (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/broadrailref.toml), with brr_core from its extracted layout and the other blocks on their schematics. The model rows compare the real-number model with those transistors, and the logic and flow rows come from Icarus and OpenROAD. The limits are the specification's, held in signoff/broadrailref.limits.toml. current_amp_gain, swap_residual, offset_null and the railoff rows are the design's own, in signoff/broadrailref.toml, and core_vref is in signoff/core.toml. Where a row is taken at two temperatures, the worst value is given. doc/datasheet.md has each row's conditions and margin, the model's agreement seed by seed, what the calibration removes, the output noise and the plots.
+
+| row | limit | typical | slow | fast |
+|---|---|---|---|---|
+| main_typical, VREF after ready (V) | 2.3 to 2.6 | 2.3572 | | |
+| main_corners, VREF after ready against nominal (%) | within 1.45 | +0.001 | +0.529 | -0.603 |
+| startup, 10 us ramp to 2.97 V, 0 and 110 C (us) | at most 200 | 182.3 | 184.4 | 180.4 |
+| supply_current after ready (uA) | at most 40 | 16.48 | | |
+| nominal, VREF after the DC search against 2.3572 V (%) | within 0.05 | +0.001 | | |
+| mismatch_yield, 40 seeds at 2.97 V, share within 1.45% | at least 0.95 | | 1.000 at 0 C, 0.975 at 110 C | |
+| error_3sigma, same seeds, stretch (%) | within 0.6 | | 1.95 at 110 C, missed | |
+| tempco, box, 0 to 110 C at 3.3 V (ppm/C) | at most 60 | 14.8 | 13.0 | 27.2 |
+| psrr_10hz at 2.97 V (dB) | at least 60 | 67.0 | 67.5 | 64.3 |
+| psrr_10hz_stretch (dB) | at least 72 | 67.0 | 67.5 | 64.3, missed |
+| psrr_1mhz (dB) | at least 25 | 54.4 | 58.0 | 51.8 |
+| line_regulation, 2.97 to 3.63 V (mV) | at most 2 | 0.19 | 0.17 | 0.28 |
+| npn_vce, largest VCE (V) | at most 1.5 | 1.00 | 1.06 | 0.90 |
+| stability_local, phase margin (deg) | at least 45 | 61.2 | 63.6 | 58.8 |
+| stability_global, peak loop gain (dB) | at most -6 | -10.2 | -9.4 | -10.7 |
+| slow_ramp_start, 1 ms ramp to 2.97 V, 0 and 110 C (%) | within 1.45 | -0.13 | +0.64 | -0.62 |
+| model_code, 8 seeds a corner (steps) | at most 1 | 0 | 0 | 0 |
+| model_vref, 8 seeds a corner (mV) | at most 3 | 0.050 | 0.036 | 0.056 |
+| logic_bench, failed cases | 0 | 0 | | |
+| logic_cases | at least 40 | 61 | | |
+| reset_test, unknown outputs after reset | 0 | 0 | | |
+| flow_setup_slack, slow and fast, 5% derate (ns) | at least 0 | 299.9 | | |
+| flow_hold_slack, slow and fast, 5% derate (ns) | at least 0 | 0.125 | | |
+| flow_route_violations | 0 | 0 | | |
+| current_amp_gain, K | 5 to 6 | 5.78 | 5.77 | 5.79 |
+| swap_residual, sigma of VREF_A - VREF_B after calibration, 40 seeds (mV) | at most 1.68 | | 0.35 at 0 C, 0.44 at 110 C | |
+| offset_null, planted offsets, transient against DC code (steps) | at most 1 | 1 | | |
+| railoff_ready_delay, VREF out of band to ready low (us) | at most 5 | 2.75 | 2.58 | 2.25 |
+| railoff_ready_low, samples with ready high while the rail is down | 0 | 0 | 0 | 0 |
+| railoff_code, second calibration against the first (steps) | at most 1 | 0 | 0 | 0 |
+| core_vref, VREF at the operating point, signoff/core.toml (V) | 2.3 to 2.6 | 2.3566 | 2.3691 | 2.3423 |
+
+Both configurations ended SIGNOFF PASS: signoff/core.toml with zero DRC errors and an LVS match, and signoff/broadrailref.toml with every row met and all three of its planted faults caught. signoff/pending is empty. The two stretch rows, error_3sigma and psrr_10hz_stretch, are missed and printed, and gate nothing (doc/datasheet.md says why). The CI run took 21 min 18 s on 8 cores, shared with other work for its first 10 minutes, and 105.4 CPU-minutes (104 min 18 s user, 1 min 6 s sys).
+
 ## Blocks
 
 | block | file | contents |
@@ -38,10 +78,11 @@ with Q5 as a VBE multiplier, which puts the zero-TC point near 2.4 V. At power-u
 | reference | netlist/brr_reference.spice | the five analog blocks and the six trim up-shifters, with the calibration controls on the 3.3 V side |
 | top level | netlist/brr_top.spice | brr_reference with the 9 calibration up-shifters and 2 down-shifters |
 | controller | rtl/brr_cal.sv | successive-approximation search, d_cosim wrapper in rtl/brr_cal_cosim.sv |
+| model | rtl/brr_model.sv | real-number model of the reference with the pins that brr_cal drives, fitted by bench model |
 
 The bipolar instance lists in brr_core.spice are written by scripts/gen_core_arrays.py. Every npn13G2 is its own instance, because the kit draws its mismatch once per instance.
 
-brr_core is drawn by layout/brr_core.tcl in Magic from the kit's device generators and the kit's npn13G2 cell. Q1 and Q2 form a 3x3 common centroid of 64-instance cells with Q2 in the centre, inside a ring of dummies. The load pair is interdigitated with MP6 between end dummies, and the resistors are 1u/20u rppd unit strips with dummy strips at the ends of each array. The core measures about 266 x 257 um (68,524 um2 as signoff measures it), passes the kit's KLayout DRC deck with no error and matches its schematic in netgen LVS (`make layout lvs pex`, commit 9136a94). The plot in doc/plots/core_layout.png is drawn by `make plots-layout`.
+brr_core is drawn by layout/brr_core.tcl in Magic from the kit's device generators and the kit's npn13G2 cell. Q1 and Q2 form a 3x3 common centroid of 64-instance cells with Q2 in the centre, inside a ring of dummies. The load pair is interdigitated with MP6 between end dummies, and the resistors are 1u/20u rppd unit strips with dummy strips at the ends of each array. The core measures about 266 x 257 um (68,524 um2 as signoff measures it), passes the kit's KLayout DRC deck with no error and matches its schematic in netgen LVS (`make layout lvs pex` in the CI run of commit 2708021). The plot in doc/plots/core_layout.png is drawn by `make plots-layout`.
 
 ## Ports
 
@@ -58,94 +99,22 @@ brr_core is drawn by layout/brr_core.tcl in Magic from the kit's device generato
 
 ## Calibration
 
-brr_cal leaves reset with ready low, swap low, both holds tracking and the DAC at 16. Once bias_ok has passed its two-flop synchroniser, the controller waits 40 cycles of the 1 MHz clock, so that any overshoot of the reference after the start-up hands over has died down. Each of the five rounds then tracks VREF with load A as the diode for 9 cycles, opens hold A, swaps, tracks with load B for 9 cycles, opens hold B and strobes the comparator. The bit is decided on the second edge after the strobe, and a round takes 22 cycles. After the LSB the final code is held for 8 cycles before ready rises, 158 cycles after bias_ok is synchronised, about 171 us after the start of a 10 us ramp at typical. A fall of bias_ok at any time returns the controller to its wait with ready low.
+brr_cal leaves reset with ready low, swap low, both holds tracking and the DAC at 16. Once bias_ok has passed its two-flop synchroniser, the controller waits 40 cycles of the 1 MHz clock, so that any overshoot of the reference after the start-up hands over has died down. Each of the five rounds then tracks VREF with load A as the diode for 9 cycles, opens hold A, swaps, tracks with load B for 9 cycles, opens hold B and strobes the comparator. The bit is decided on the second edge after the strobe, and a round takes 22 cycles. After the LSB the final code is held for 8 cycles before ready rises, 158 cycles after bias_ok is synchronised, 172.4 us after the start of a 10 us ramp to 3.3 V at typical and 27 C (doc/plots/startup_typical.png). A fall of bias_ok at any time returns the controller to its wait with ready low.
 
 One DAC code moves 0.065% of Is from one load to the other, a step of 1.24 mV in VREF_A - VREF_B at typical, which is 0.36 sigma of the load pair. The 31 codes span 11 sigma of the pair each way.
 
-## Results
-
-Every figure below was printed by the clean-clone CI run of commit 9136a94 (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/broadrailref.toml), with brr_core from its extracted layout and the other blocks on their schematics, unless its row says otherwise. The limits are the specification's, held in signoff/broadrailref.limits.toml, and current_amp_gain, swap_residual, offset_null and the railoff rows are the design's own, in signoff/broadrailref.toml. Where a row is taken at two temperatures, the worst value is given. The schematic column is `signoff sim --schematic signoff/broadrailref.toml BENCH --corner typical`, with every block on its schematic (the start-up at 3.3 V and 27 C), on commit 9136a94 for psrr, stability and startup and on commit e254b9e for the DC rows, whose devices have not changed since. The extracted core adds only capacitance to the schematic's devices, so the DC figures agree to the last digit printed, and the AC figures move with the wiring.
-
-| row | limit | typical, schematic | typical | slow | fast |
-|---|---|---|---|---|---|
-| main_typical, VREF after ready (V) | 2.3 to 2.6 | 2.3572 | 2.3572 | | |
-| main_corners, VREF after ready against nominal (%) | within 1.45 | | +0.001 | +0.529 | -0.603 |
-| startup, 10 us ramp to 2.97 V, 0 and 110 C (us) | at most 200 | 172.3 at 3.3 V, 27 C | 182.4 | 184.4 | 180.4 |
-| supply_current after ready (uA) | at most 40 | 16.48 | 16.48 | | |
-| final code of the whole-circuit search, 2.97 V, 0 / 110 C | | | 16 / 15 | 15 / 15 | 15 / 15 |
-| nominal, VREF after the DC search against 2.3572 V (%) | within 0.05 | +0.001 | +0.001 | | |
-| mismatch_yield, 40 seeds at 2.97 V, share within 1.45% | at least 0.95 | | | 1.000 at 0 C, 0.975 at 110 C | |
-| error_3sigma, same seeds, stretch (%) | within 0.6 | | | 1.95 at 110 C, missed | |
-| tempco, box, 0 to 110 C at 3.3 V (ppm/C) | at most 60 | 14.8 | 14.8 | 13.0 | 27.2 |
-| psrr_10hz at 2.97 V (dB) | at least 60 | 67.0 | 67.0 | 67.5 | 64.3 |
-| psrr_10hz_stretch (dB) | at least 72 | | 67.0 | 67.5 | 64.3, missed |
-| psrr_1mhz (dB) | at least 25 | 48.4 | 54.4 | 58.0 | 51.8 |
-| line_regulation, 2.97 to 3.63 V (mV) | at most 2 | 0.19 | 0.19 | 0.17 | 0.28 |
-| npn_vce, largest VCE (V) | at most 1.5 | 1.00 | 1.00 | 1.06 | 0.90 |
-| stability_local, phase margin (deg) | at least 45 | 58.9 | 61.2 | 63.6 | 58.8 |
-| stability_global, peak loop gain (dB) | at most -6 | -10.7 | -10.2 | -9.4 | -10.7 |
-| slow_ramp_start, 1 ms ramp to 2.97 V, 0 and 110 C (%) | within 1.45 | | -0.13 | +0.64 | -0.62 |
-| reset_test, unknown outputs after reset | 0 | 0 | | | |
-| current_amp_gain, K | 5 to 6 | 5.78 | 5.78 | 5.77 | 5.79 |
-| swap_residual, sigma of VREF_A - VREF_B after calibration, 40 seeds (mV) | at most 1.68 | | | 0.35 at 0 C, 0.44 at 110 C | |
-| offset_null, planted offsets, transient against DC code (steps) | at most 1 | | 1 | | |
-| railoff_ready_delay, VREF out of band to ready low (us) | at most 5 | | 2.77 | 2.60 | 2.25 |
-| railoff_ready_low, samples with ready high while the rail is down | 0 | | 0 | 0 | 0 |
-| railoff_code, second calibration against the first (steps) | at most 1 | | 0 | 0 | 0 |
-| core_vref, VREF at the operating point, signoff/core.toml (V) | 2.3 to 2.6 | | 2.3566 | 2.3691 | 2.3423 |
-
-The DC and AC benches hold both track switches closed, as during the search, so vref carries two hold caps (4.4 pF) beside its 10 pF load. After ready both are open. Run that way (benches/brr_search_drive.spice with track_a and track_b low, extracted core), the stability bench gives 70.5 degrees at typical and 74.2 at slow, and psrr_1mhz is 48.8 dB at typical and 53.2 dB at slow. At the fast corner and 3.3 V the operating point of that state did not converge, so the rows are judged with the holds closed.
-
-The signoff/core.toml run ended SIGNOFF PASS, with zero DRC errors and an LVS match, and signoff/broadrailref.toml ended SIGNOFF OPEN, with every miss on the pending list. The CI run took 13 min 16 s on 8 cores and 76.3 CPU-minutes (75 min 38 s user, 37 s sys).
-
-### Plots
-
-The datasheet plots in doc/plots/ are drawn by `make plots`, which runs the benches below into build/plots/ and then one script for each plot, with the extracted core and the other blocks on their schematics. The figures in the last column are those of the plotted runs, on the circuit of commit 9b59090. The bench decks only gained the wrdata lines that the scripts read, and print the same figures as before to the last digit.
-
-| plot | file | bench and runs | what it shows |
-|---|---|---|---|
-| start-up and calibration, typical, 3.3 V, 27 C | doc/plots/startup_typical.png | startup, scripts/plot_startup.py | ready at 172.4 us, final code 15, 16.48 uA after ready |
-| VREF against temperature after calibration, 3.3 V | doc/plots/vref_temperature.png | tempco at typical, slow and fast, scripts/plot_tempco.py | VREF spans 3.83 mV at typical (2.3536 to 2.3574 V), 3.38 mV at slow and 7.03 mV at fast, that is 14.8, 13.0 and 27.2 ppm/C, all at code 15 |
-| PSRR from 10 Hz to 10 MHz into 10 pF | doc/plots/psrr.png | psrr at each corner's own rail and at 2.97 V, scripts/plot_psrr.py | 71.2, 67.5 and 71.2 dB at 10 Hz on the corners' own rails, 67.0 and 64.3 dB at 2.97 V for typical and fast, 54.4, 58.0 and 51.8 dB at 1 MHz, least 27.1 dB near 60 kHz at slow |
-| VREF and VREF_A - VREF_B before and after calibration | doc/plots/vref_calibration.png | mc at slow, 2.97 V, 0 and 110 C, 40 seeds, scripts/plot_calibration.py | sigma of VREF 7.38 mV before and 7.12 mV after at 0 C, 10.18 and 9.98 mV at 110 C, sigma of VREF_A - VREF_B 3.36 to 0.35 mV and 3.38 to 0.44 mV, 40 and 39 of 40 seeds within the band after calibration |
-| layout of brr_core | doc/plots/core_layout.png | `make plots-layout`, scripts/plot_layout.py | |
-
-The start-up plot shows the overshoot after the start-up hands over, which has died down when round 1 samples at about 63 us, and the swap transients of the five rounds. The PSRR plot draws each corner at its own rail, and typical and fast again at 2.97 V (dashed), where psrr_10hz is judged. The rejection dips to about 27 dB between 60 and 100 kHz, near the local loop's crossover, and rises again above it, with a narrow peak between 1 and 3 MHz. The block figures are in doc/block_results.md.
-
-### Output noise
-
-The noise of VREF is estimated with ngspice's .noise at the operating point of the psrr bench (trim code 32, DAC code 16, both holds tracking, 10 pF, extracted core), from benches/blocks/noise.sp through `make noise CORNER=...`. These are small-signal estimates at one operating point, not a measured or transient figure.
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| density at 10 Hz (nV/sqrt(Hz)) | 3896 | 3749 | 4622 |
-| density at 1 kHz (nV/sqrt(Hz)) | 579 | 577 | 634 |
-| 0.1 to 10 Hz (uV rms) | 31.5 | 30.3 | 37.4 |
-| share of the 0.1 to 10 Hz power from MOS flicker noise (%) | 98.64 | 98.68 | 98.57 |
-| share of the 0.1 to 10 Hz power from the rppd resistors (%) | 1.18 | 1.11 | 1.28 |
-
-Below 10 Hz nearly all of the noise is flicker noise of the load pair (MP7 and MP8, 98.6 to 98.7% of the power at every corner, summed from the generator list that the bench writes). The calibration nulls the pair's offset once at start-up, so its 1/f noise is still there after ready. If the low-frequency noise has to come down, the pair's gate area is the lever.
-
-The kit's rppd resistors do make noise in .noise. One 1u/20u unit strip carrying 10 uA on its own (benches/blocks/noise_rppd.sp) gives 9.30 nV/sqrt(Hz) at 100 kHz at typical against 9.29 nV/sqrt(Hz) from 4kTR with its 5208 ohm at 27 C, within 0.2% at every corner, and 48 nV/sqrt(Hz) of 1/f noise at 10 Hz. In the reference the strips' generators are part of the sums above, mostly as 1/f noise.
-
-### What the calibration removes
-
-Over the 40 seeds of mismatch_yield (extracted core, the CI run of commit 9136a94, and doc/plots/vref_calibration.png) the search takes the sigma of VREF_A - VREF_B from 3.36 to 0.35 mV at 0 C and from 3.38 to 0.44 mV at 110 C, so it nulls the load pair as it should. VREF itself moves much less: its sigma is 7.38 mV before and 7.12 mV after calibration at 0 C, and 10.18 and 9.98 mV at 110 C. The load pair is a small part of VREF's spread. The block runs of doc/block_results.md (spread_budget, schematic, 40 seeds at slow) give the budget by source: the bipolar pair Q1/Q2 4.9 mV at 0 C and 6.8 mV at 110 C, Q4 and Q5 1.4 and 2.0 mV, the resistor ratios 1.4 and 2.0 mV, and the load pair 1.5 mV before calibration and 0.2 mV after. The bipolar pair alone therefore sets the yield. mismatch_yield keeps 39 of 40 at 110 C, with a mean of +0.68% and a sigma of 0.42%. Twice the instances in Q1 and Q2 would put the band edge about 3 sigma away, but would cost every whole-circuit run 1.5 to 2 times its CPU time and the core its layout, and this version keeps 64 instances a cell.
-
 The whole-circuit search lands within one step of the DC search. With load offsets planted in copies of the core (offset_null) three cases end on the DC code and one a code below. Every start-up run ends at 15 but the one at typical and 0 C, which ends at 16. The DC search gives 15 there, as at 27 C, with its null half-way between 15 and 16 (VREF_A - VREF_B is +0.60 mV at 15 and -0.60 mV at 16), so an error of half a step moves the transient's code. It took the removal of a swap-bus coupling in the drawn core and a faster local loop (doc/notes/cal-offset-null-gap.md). The comparator stores the offset of its preamplifier while both holds track position A, which brings its offset sigma from 0.68 to 0.041 mV (cmp_offset, 40 seeds), and its budget of offset, noise, kickback and settling closes at 0.17 mV against a quarter step of 0.31 mV at typical, and at 0.28 against 0.35 mV at fast (doc/block_results.md, doc/notes/cmp-offset-autozero.md).
-
-Rows not met yet, and parts not built yet, are listed in signoff/pending. They are the model rows, the calibration bench around the model, the OpenROAD flow rows, and the logic and model faults.
 
 ## Use
 
-The project needs ngspice 45 with its XSPICE code models and Icarus support, Icarus Verilog, Yosys, Magic, Netgen, KLayout with a Python that has its klayout module in PYTHON_EXE, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+The project needs ngspice 45 with its XSPICE code models and Icarus support, Icarus Verilog, Yosys, Magic, Netgen, KLayout with a Python that has its klayout module in PYTHON_EXE, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 One command runs the typical start-up transient, and one passes the tests:
 
     make tran CORNER=typical
     make test
 
-`make test` builds the controller for d_cosim, runs the controller's Icarus tests, the Yosys latch check and the tests of the rule script, draws, checks and extracts the core, measures two of the kit's rules on it (scripts/check_rules.py), and then runs `signoff run` whole on signoff/core.toml and signoff/broadrailref.toml. CI runs the same through `.ci/run`.
+`make test` builds the controller for d_cosim, runs the controller's Icarus tests, the calibration bench, the Yosys latch check and the tests of the scripts, draws, checks and extracts the core, measures two of the kit's rules on it (scripts/check_rules.py), and then runs `signoff run` whole on signoff/core.toml and signoff/broadrailref.toml. CI runs the same through `.ci/run`.
 
 Other targets while designing:
 
@@ -159,12 +128,24 @@ Other targets while designing:
 | `make plots-layout`, `make check-rules` | the layout plot, and the LU.b and wide-metal spacing figures of the core |
 | `make plots JOBS=4` | every datasheet plot from its own runs, about 24 CPU-minutes, most of them in the 80 runs of mc |
 | `make noise CORNER=fast` | VREF's output noise from .noise, and one rppd strip against 4kTR |
-| `make logic` | the controller's Icarus tests, the calibration bench around the model and the latch check |
+| `make model CORNER=fast` | the model's fit and search against the transistors for 8 seeds at CORNER, printed seed by seed |
+| `make logic` | the controller's Icarus tests, the calibration bench around the model, the reset test, the latch check and the OpenROAD flow |
 
 ## Verification
 
-The benches in benches/ are plain ngspice decks or short scripts, judged by `signoff run` from signoff/broadrailref.toml, which includes the locked limits in signoff/broadrailref.limits.toml. The DC benches (mc, tempco, headroom, psrr, line, gain, stability and the core bench) instance brr_reference and drive its level-shifted calibration nets from benches/brr_search_drive.spice. The offset search (benches/brr_search.spice) is one DC sweep through every code in both load positions, each point starting from the last, and the successive approximation is read from that table. Only its first point solves afresh. The whole-circuit benches (startup, railoff, offset_null) run brr_top with brr_cal in d_cosim behind kit stdcell buffers on vdd_logic, and the controller's clock is a sine into its bridge (doc/notes/top-startup-clock-steps.md).
+The benches in benches/ are plain ngspice decks or short scripts, judged by `signoff run` from signoff/broadrailref.toml, which includes the locked limits in signoff/broadrailref.limits.toml. The DC benches (mc, tempco, headroom, psrr, line, gain, stability, model and the core bench) instance brr_reference and drive its level-shifted calibration nets from benches/brr_search_drive.spice. The offset search (benches/brr_search.spice) is one DC sweep through every code in both load positions, each point starting from the last, and the successive approximation is read from that table. Only its first point solves afresh. The whole-circuit benches (startup, railoff, offset_null) run brr_top with brr_cal in d_cosim behind kit stdcell buffers on vdd_logic, and the controller's clock is a sine into its bridge (doc/notes/top-startup-clock-steps.md).
 
-signoff/core.toml holds the drawn core to DRC, LVS and the core_vref row, and plants one layout fault (an R1 strip wired into R2), which LVS catches. signoff/broadrailref.toml plants one circuit fault (the trim levels taken from the wrong shifter outputs), which the nominal row catches.
+Bench model (benches/model.sh) fits rtl/brr_model.sv at the corner and seed of each run from three runs of the transistors: the reference's own offset search followed by a rail sweep at two more temperatures, brr_comparator alone in one round of brr_cal, and a 10 us ramp with the controls static. benches/model_fit.py turns them into the model's parameters, runs brr_cal with the fitted model through a ramp and the whole search in Icarus, and compares its code and its VREF at the transistors' code with the transistors' search. Bench calbench (tests/logic/calbench.sv, driven by tests/logic/calbench.py) runs brr_cal against the model through the 61 cases of tests/cases/calbench.txt and checks each against a code it computes from the model's equation. Bench flow (flow/run.sh) takes brr_cal through OpenROAD-flow-scripts on ihp-sg13g2 and times the routed block at the slow and the fast corner, one at a time, with a 5% derate.
+
+The planted faults are patches that signoff applies to a copy:
+
+| fault | file | caught by |
+|---|---|---|
+| an R1 strip wired into R2 in the layout | signoff/core.toml | LVS |
+| the trim levels taken from the wrong shifter outputs | tests/faults/trim_levels_swapped.patch | nominal |
+| the DAC's MSB finger with half its gate fingers, so the DAC is no longer binary | tests/faults/dac_msb_fingers.patch | model_code |
+| the first stage of the decision synchroniser on the rising edge | tests/faults/decision_first_stage_rising.patch | logic_bench |
+
+The scripts that compute figures have short tests with known answers and broken inputs, which `make test` runs: tests/layout/test_check_rules.py, tests/model/test_model_fit.py, tests/flow/test_figures.py and tests/logic/test_calbench.py.
 
 The design review is kept in doc/design_review.rst, and design failures met on the way are in doc/notes/.
