@@ -155,8 +155,13 @@ check-rules: $(CORE_GDS) scripts/check_rules.py
 test-rules:
 	$(PYTHON_EXE) tests/layout/test_check_rules.py
 
-# the model fit, the flow's figures and the calibration bench's case files
+# the scripts that compute figures, each on inputs with known answers and on broken inputs
 test-scripts: rtl
 	python3 tests/model/test_model_fit.py
 	python3 tests/flow/test_figures.py
 	python3 tests/logic/test_calbench.py
+	python3 tests/mc/test_mc_runs.py
+	python3 tests/plots/test_plots.py
+	python3 tests/blocks/test_noise_share.py
+	python3 tests/blocks/test_spread_budget.py
+	python3 tests/offset_null/test_offset_null_gap.py

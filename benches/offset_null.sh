@@ -48,9 +48,9 @@ run_pair() {
     if [ -n "$2" ]; then
         ngspice -b "$2.sp" > "$2.log" 2>&1 &
         second=$!
-        wait $second || status=1
+        wait $second || { echo "offset_null: ngspice failed on $2.sp" >&2; status=1; }
     fi
-    wait $first || status=1
+    wait $first || { echo "offset_null: ngspice failed on $1.sp" >&2; status=1; }
     return $status
 }
 
@@ -62,25 +62,7 @@ run_pair "dc_$3" "dc_$4" || failed=1
 run_pair "tran_$1" "tran_$2" || failed=1
 run_pair "tran_$3" "tran_$4" || failed=1
 
-gap=0
-for name in $names; do
-    dc=$(sed -n 's/^code = \([0-9][0-9]*\)$/\1/p' "dc_$name.log" | tail -1)
-    tran=$(sed -n 's/^code = \([0-9][0-9]*\)$/\1/p' "tran_$name.log" | tail -1)
-    if [ -z "$dc" ] || [ -z "$tran" ]; then
-        echo "offset_null: case $name gave no code (dc '$dc', tran '$tran'), see dc_$name.log and tran_$name.log" >&2
-        failed=1
-        continue
-    fi
-    ready=$(sed -n 's/^ready_us = \(.*\)$/\1/p' "tran_$name.log" | tail -1)
-    echo "code_dc_$name = $dc"
-    echo "code_tran_$name = $tran"
-    echo "ready_us_$name = $ready"
-    step=$((tran - dc))
-    [ $step -ge 0 ] || step=$((-step))
-    [ $step -le $gap ] || gap=$step
-done
-
 if [ $failed -ne 0 ]; then
     exit 1
 fi
-echo "code_gap_steps = $gap"
+python3 "$root/benches/offset_null_gap.py" $names

@@ -4,15 +4,14 @@
 Reads the wrdata file that benches/startup.sp writes when run with
 `make plots` and writes doc/plots/startup_typical.png.
 """
+import math
 import sys
-
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 
 COLUMNS = ["vref", "ha", "hb", "swap", "track_a", "track_b", "strobe", "decision",
            "bias_ok", "dac4", "dac3", "dac2", "dac1", "dac0", "x"]
+
+# tran stop time of benches/startup.sp
+END_US = 250.0
 
 
 def read_waves(path):
@@ -23,11 +22,16 @@ def read_waves(path):
             fields = line.split()
             if len(fields) != 2 * len(COLUMNS):
                 raise ValueError(f"{path}: expected {2 * len(COLUMNS)} fields, got {len(fields)}")
-            time.append(float(fields[0]) * 1e6)
+            numbers = [float(field) for field in fields]
+            if not all(math.isfinite(number) for number in numbers):
+                raise ValueError(f"{path}: {line.strip()!r} is not a number")
+            time.append(numbers[0] * 1e6)
             for index, name in enumerate(COLUMNS):
-                values[name].append(float(fields[2 * index + 1]))
+                values[name].append(numbers[2 * index + 1])
     if not time:
         raise ValueError(f"{path}: no samples")
+    if time[-1] < END_US * 0.999:
+        raise ValueError(f"{path}: ends at {time[-1]:g} us, not {END_US:g} us")
     return time, values
 
 
@@ -39,6 +43,13 @@ def dac_code(values, threshold):
 
 def main(source, target):
     time, values = read_waves(source)
+
+    # imported here, so that the readers above can be tested without matplotlib
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
     figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(7, 6.5))
 
     top.plot(time, values["vref"], label="vref")
@@ -64,4 +75,9 @@ def main(source, target):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_startup.py WAVES.txt OUT.png")
+    try:
+        main(sys.argv[1], sys.argv[2])
+    except (OSError, ValueError) as error:
+        sys.exit(f"plot_startup: {error}")

@@ -23,6 +23,7 @@ GROUPS = {
 
 
 def model_of(words):
+    last = ""
     for word in words[1:]:
         if "=" in word:
             break
@@ -30,14 +31,10 @@ def model_of(words):
     return last.lower()
 
 
-def main():
-    netlist, group = sys.argv[1], sys.argv[2]
-    lines = open(netlist).read().splitlines()
-    if group == "all":
-        print("\n".join(lines))
-        return
+def mismatch_off(lines, group):
+    """Lines with mm_ok=0 on every kit device outside group, and the count changed."""
     members = GROUPS[group]
-
+    kept = {subckt: 0 for subckt in members}
     subckt = None
     changed = 0
     out = []
@@ -48,11 +45,37 @@ def main():
         elif words and words[0].lower() == ".ends":
             subckt = None
         elif subckt and words and words[0][0] in "xX" and model_of(words) in MODELS:
-            name = words[0].lower()
-            if not name.startswith(members.get(subckt, ())):
+            if words[0].lower().startswith(members.get(subckt, ())):
+                kept[subckt] += 1
+            else:
                 line = line + " mm_ok=0"
                 changed += 1
         out.append(line)
+
+    # The extracted core numbers its devices (x1, x2 and so on), so the groups only
+    # match the schematic. Without this check the run would have no mismatch at all.
+    missing = [subckt for subckt, count in kept.items() if count == 0]
+    if missing:
+        raise ValueError(f"no device of {group} in {', '.join(missing)}, "
+                         "the groups need the schematic's instance names")
+    return out, changed
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: spread_budget.py NETLIST GROUP > COPY")
+    netlist, group = sys.argv[1], sys.argv[2]
+    if group != "all" and group not in GROUPS:
+        sys.exit(f"spread_budget: group {group} is not all or one of {', '.join(GROUPS)}")
+    try:
+        with open(netlist) as handle:
+            lines = handle.read().splitlines()
+        if group == "all":
+            print("\n".join(lines))
+            return
+        out, changed = mismatch_off(lines, group)
+    except (OSError, ValueError) as error:
+        sys.exit(f"spread_budget: {error}")
     print("\n".join(out))
     print(f"spread_budget: {group}, mismatch off on {changed} devices", file=sys.stderr)
 

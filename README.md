@@ -146,6 +146,6 @@ The planted faults are patches that signoff applies to a copy:
 | the DAC's MSB finger with half its gate fingers, so the DAC is no longer binary | tests/faults/dac_msb_fingers.patch | model_code |
 | the first stage of the decision synchroniser on the rising edge | tests/faults/decision_first_stage_rising.patch | logic_bench |
 
-The scripts that compute figures have short tests with known answers and broken inputs, which `make test` runs: tests/layout/test_check_rules.py, tests/model/test_model_fit.py, tests/flow/test_figures.py and tests/logic/test_calbench.py.
+The scripts that compute figures have short tests with known answers and broken inputs, which `make test` runs. They are in tests/layout, tests/model, tests/flow, tests/logic, tests/mc, tests/plots, tests/blocks and tests/offset_null.
 
 The design review is kept in doc/design_review.rst, and design failures met on the way are in doc/notes/.

@@ -98,7 +98,7 @@ The budget closes with a margin of 0.07 to 0.14 mV, the least at the fast corner
 
 ## VREF spread by source
 
-spread_budget runs the core, current amplifier, start-up and offset DAC at the slow corner for 40 fixed seeds, with the kit's mismatch on one group of devices at a time (mm_ok=0 on every other MOS, npn13G2 and rppd). It takes VREF at code 16 with swap low, and for the load group and for all devices together it also runs the DC offset search of the mc bench and takes VREF at the code found. The figures come from the schematic.
+spread_budget runs the core, current amplifier, start-up and offset DAC at the slow corner for 40 fixed seeds, with the kit's mismatch on one group of devices at a time (mm_ok=0 on every other MOS, npn13G2 and rppd). It takes VREF at code 16 with swap low, and for the load group and for all devices together it also runs the DC offset search of the mc bench and takes VREF at the code found. The figures come from the schematic, and the bench must be run with --schematic. The groups go by the schematic's instance names, while the extracted core numbers its devices, so on the extracted core spread_budget.py stops with an error instead of turning off the mismatch of the whole core.
 
 | source, VREF sigma (mV) | 0 C | 110 C |
 |---|---|---|
