@@ -16,7 +16,6 @@ The core hangs from VREF itself, and a current amplifier of gain K = 5.8 feeds V
 | output noise, 0.1 to 10 Hz, estimate from .noise (uV rms) | 31.5 | 37.4 |
 | area of the drawn core (um2) | 68,524 | |
 
-
 ## Pins
 
 | pin | domain | direction | function |
@@ -51,14 +50,14 @@ The corners used throughout are typical (tt, typical passives and bipolars, 3.3 
 
 After rst_n is released, brr_cal holds ready low, swap low, both holds tracking and the DAC at 16. bias_ok rises once the start-up has handed over to the self-biased loop and the rail is 0.3 V above VREF. It passes two flip-flops, and the controller then waits 40 cycles, because VREF still rings for some tens of microseconds after the hand-over. Each of the five rounds then decides one DAC bit from the MSB. The round tracks VREF with load A as the diode, opens hold A, swaps, tracks with load B, opens hold B and strobes the comparator. The bit is kept when VREF in position A is above VREF in position B. After the LSB the final code is held with swap low for 8 cycles and ready rises.
 
-The times in the table come from two runs at typical, 3.3 V and 27 C: bias_ok from the start-up runs of bench model (8 seeds, controls static), and ready from the whole-circuit start-up of `make plots` (brr_cal in d_cosim, extracted core, circuit of commit 9b59090). At 2.97 V and the ends of the temperature range ready comes between 174.4 and 184.4 us (row startup).
+The times in the table come from two runs at typical, 3.3 V and 27 C: bias_ok from the start-up runs of bench model (8 seeds, controls static), and ready from the whole-circuit start-up of `make plots` (brr_cal in d_cosim, extracted core, circuit of commit 9b59090). The times between are counted back from ready in cycles. At 2.97 V and the ends of the temperature range ready comes between 174.4 and 184.4 us (row startup).
 
 | step | cycles | end at typical, 10 us ramp to 3.3 V, 27 C (us) |
 |---|---|---|
 | ramp, start-up until bias_ok | | 11.7 to 11.9 |
-| synchroniser and wait | 42 | |
-| five rounds: track A 9, track B 9, strobe 1, decision 2, next code 1 | 5 x 22 | |
-| final code held | 8 | |
+| synchroniser and wait | 42 | 54.4 |
+| five rounds of 22 (9 tracking A, 9 tracking B, then the strobe and the decision) | 110 | 164.4 |
+| final code held | 8 | 172.4 |
 | ready | 158 after bias_ok is synchronised | 172.4 |
 
 A fall of bias_ok at any time, such as a dip of the rail, returns the controller to its wait with ready low, so every rise of the rail recalibrates. When the rail falls to 0 V, ready falls at most 2.75 us after VREF leaves its band (railoff_ready_delay).
