@@ -141,7 +141,7 @@ The planted faults are patches that signoff applies to a copy:
 
 | fault | file | caught by |
 |---|---|---|
-| an R1 strip wired into R2 in the layout | signoff/core.toml | LVS |
+| an R1 strip wired into R2 in the layout | tests/faults/core_r1_strip_in_r2.patch, in signoff/core.toml | LVS |
 | the trim levels taken from the wrong shifter outputs | tests/faults/trim_levels_swapped.patch | nominal |
 | the DAC's MSB finger with half its gate fingers, so the DAC is no longer binary | tests/faults/dac_msb_fingers.patch | model_code |
 | the first stage of the decision synchroniser on the rising edge | tests/faults/decision_first_stage_rising.patch | logic_bench |
