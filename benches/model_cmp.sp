@@ -29,8 +29,9 @@ xdut vdd 0 vref track_a_h track_a_hb track_b_h track_b_hb strobe_h strobe_hb dec
 cdec decision_h 0 10f
 
 * The default gmin across every junction drains about 20 pA from each hold node,
-* which reads as 0.1 mV of offset.
-.options reltol=1e-5 gmin=1e-15
+* which reads as 0.1 mV of offset. The configuration's rshunt of 1e12 does the same
+* through every device's inner nodes and reads as 60 uV, so it is raised here.
+.options reltol=1e-5 gmin=1e-15 rshunt=1e14
 * The latch starts low, so that the delay run sees its decision rise.
 .ic v(xdut.ha)={vref_nominal} v(xdut.hb)={vref_nominal} v(decision_h)=0
 

@@ -42,7 +42,7 @@ module brr_model #(
     parameter real LINE_SLOPE = -0.39e-3,
 
     // comparator: decision high when held A exceeds held B by more than this
-    parameter real CMP_OFFSET = 54.7e-6,
+    parameter real CMP_OFFSET = -7.8e-6,
     parameter real CMP_DELAY_NS = 46.4,
 
     // start-up: released once the rail passes VDD_RELEASE, bias_ok T_BIAS_OK_NS later
