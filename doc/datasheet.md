@@ -10,7 +10,7 @@ The core hangs from VREF itself, and a current amplifier of gain K = 5.8 feeds V
 | temperature coefficient, box, 0 to 110 C (ppm/C) | 14.8 | 27.2 |
 | PSRR at 10 Hz, 2.97 V / at 1 MHz (dB) | 67.0 / 54.4 | 64.3 / 51.8 |
 | line regulation, 2.97 to 3.63 V (mV) | 0.19 | 0.28 |
-| ready after a 10 us ramp to 2.97 V (us) | 182.3 | 184.4 |
+| ready after a 10 us ramp to 2.97 V (us) | 182.4 | 184.4 |
 | rail current after ready (uA) | 16.5 | |
 | parts within 1.45% of nominal after calibration, 40 seeds | | 39 of 40 (slow, 110 C) |
 | output noise, 0.1 to 10 Hz, estimate from .noise (uV rms) | 31.5 | 37.4 |
@@ -60,13 +60,13 @@ The times in the table come from two runs at typical, 3.3 V and 27 C: bias_ok fr
 | final code held | 8 | 172.4 |
 | ready | 158 after bias_ok is synchronised | 172.4 |
 
-A fall of bias_ok at any time, such as a dip of the rail, returns the controller to its wait with ready low, so every rise of the rail recalibrates. When the rail falls to 0 V, ready falls at most 2.75 us after VREF leaves its band (railoff_ready_delay).
+A fall of bias_ok at any time, such as a dip of the rail, returns the controller to its wait with ready low, so every rise of the rail recalibrates. When the rail falls to 0 V, ready falls at most 2.74 us after VREF leaves its band (railoff_ready_delay).
 
 One DAC code moves 0.065% of the sense current from one load to the other. That is a step of 1.24 mV in VREF_A - VREF_B at typical and 0.36 sigma of the load pair, and the 31 codes span 11 sigma of the pair each way. The comparator stores its preamplifier's offset while both holds track position A. Its offset sigma is 0.041 mV over 40 seeds, and its budget of offset, noise, kickback and settling is 0.17 mV at typical and 0.28 mV at fast, against a quarter step of 0.31 and 0.35 mV (doc/block_results.md, schematic).
 
 ## Performance
 
-Every figure in this table was printed by `signoff run` in the clean-clone CI run of commit 2708021, with brr_core from its extracted layout and the other blocks on their schematics, unless the source column says otherwise. Worst is the figure nearest its limit over all corners and temperatures of the row, and the margin is its distance from the limit. Rows marked stretch gate nothing.
+Every figure in this table was printed by `signoff run` in the clean-clone CI run of commit b76615a, with brr_core from its extracted layout and the other blocks on their schematics, unless the source column says otherwise. Worst is the figure nearest its limit over all corners and temperatures of the row, and the margin is its distance from the limit. Rows marked stretch gate nothing.
 
 | row | condition | limit | typical | slow | fast | margin | source |
 |---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Every figure in this table was printed by `signoff run` in the clean-clone CI ru
 | psrr_10hz | 2.97 V, 10 pF (dB) | at least 60 | 67.0 | 67.5 | 64.3 | 4.3 | extracted |
 | psrr_1mhz | corner's rail, 10 pF (dB) | at least 25 | 54.4 | 58.0 | 51.8 | 26.8 | extracted |
 | line_regulation | VREF span over 2.97 to 3.63 V (mV) | at most 2 | 0.19 | 0.17 | 0.28 | 1.72 | extracted |
-| startup | 10 us ramp to 2.97 V, worst of 0 and 110 C, to ready and VREF within 0.5% (us) | at most 200 | 182.3 | 184.4 | 180.4 | 15.6 | extracted, brr_cal in d_cosim |
+| startup | 10 us ramp to 2.97 V, worst of 0 and 110 C, to ready and VREF within 0.5% (us) | at most 200 | 182.4 | 184.4 | 180.4 | 15.6 | extracted, brr_cal in d_cosim |
 | supply_current | rail current after ready, 3.3 V, 27 C (uA) | at most 40 | 16.48 | | | 23.5 | extracted |
 | error_3sigma, stretch | mean plus 3 sigma of the error after calibration, same seeds as mismatch_yield (%) | within 0.6 | | 1.95 at 110 C | | missed by 1.35 | extracted |
 | psrr_10hz_stretch, stretch | as psrr_10hz (dB) | at least 72 | 67.0 | 67.5 | 64.3 | missed by 7.7 | extracted |
@@ -86,7 +86,7 @@ Every figure in this table was printed by `signoff run` in the clean-clone CI ru
 | stability_local | phase margin of the local loop into 10 pF (deg) | at least 45 | 61.2 | 63.6 | 58.8 | 13.8 | extracted |
 | stability_global | peak gain of the global loop (dB) | at most -6 | -10.2 | -9.4 | -10.7 | 3.4 | extracted |
 | slow_ramp_start | 1 ms ramp to 2.97 V, worst of 0 and 110 C, VREF against 2.3572 V (%) | within 1.45 | -0.13 | +0.64 | -0.62 | 0.81 | extracted |
-| model_code | model's code against the transistors' search, 8 seeds (steps) | at most 1 | 0 | 0 | 0 | 1 | model against extracted |
+| model_code | model's code against the transistors' search, 8 seeds (steps) | at most 1 | 1 | 0 | 0 | 0 | model against extracted |
 | model_vref | model's VREF at the transistors' code, worst of 8 seeds (mV) | at most 3 | 0.050 | 0.036 | 0.056 | 2.94 | model against extracted |
 | logic_bench | failed cases of the calibration bench | 0 | 0 | | | | brr_cal and the model in Icarus |
 | logic_cases | cases of the calibration bench | at least 40 | 61 | | | 21 | brr_cal and the model in Icarus |
@@ -102,7 +102,7 @@ The design adds its own rows beside the specification's, in signoff/broadrailref
 | current_amp_gain | K at the operating point | 5 to 6 | 5.78 | 5.77 | 5.79 | extracted |
 | swap_residual | sigma of VREF_A - VREF_B after calibration, 40 seeds, 0 / 110 C (mV) | at most 1.68 | | 0.35 / 0.44 | | extracted |
 | offset_null | whole-circuit code against the DC search, four planted load offsets (steps) | at most 1 | 1 | | | extracted, brr_cal in d_cosim |
-| railoff_ready_delay | VREF out of its band to ready low, rail falling to 0 V (us) | at most 5 | 2.75 | 2.58 | 2.25 | extracted, brr_cal in d_cosim |
+| railoff_ready_delay | VREF out of its band to ready low, rail falling to 0 V (us) | at most 5 | 2.74 | 2.54 | 2.25 | extracted, brr_cal in d_cosim |
 | railoff_ready_low | samples with ready high while the rail is down | 0 | 0 | 0 | 0 | extracted, brr_cal in d_cosim |
 | railoff_code | code of the second calibration against the first (steps) | at most 1 | 0 | 0 | 0 | extracted, brr_cal in d_cosim |
 | core_vref | VREF of the reference at its operating point (V) | 2.3 to 2.6 | 2.3566 | 2.3691 | 2.3423 | extracted, signoff/core.toml |
@@ -129,16 +129,16 @@ Bench model (benches/model.sh) fits every parameter at the corner and seed of it
 | OFFSET_GAIN | VREF against the voltage across R1 at those six points |
 | TRIM_GAIN_STEP | the drop across the bit 5 segment of Rtrim over R1 |
 | LINE_SLOPE | VREF at 2.97, 3.3 and 3.63 V at the two other temperatures |
-| CMP_OFFSET, CMP_DELAY_NS | brr_comparator alone in one brr_cal round, offset by bisection to 16 uV |
+| CMP_OFFSET, CMP_DELAY_NS | brr_comparator alone in one brr_cal round, offset by bisection to 16 uV, with rshunt raised to 1e14 (doc/notes/model-comparator-round.md) |
 | VDD_RELEASE, TAU_START_NS, T_BIAS_OK_NS | a 10 us ramp of the reference with the controls static |
 
 It then runs brr_cal with the fitted model in Icarus through a rail ramp and the whole search, and compares the final code with the transistors' own DC search at the same seed, which visits all 32 codes in both positions. The model's DAC is one step a code, fitted from three codes, so the comparison checks that the DAC is binary and linear. The chain's gains come out as effective values near 2.19 and 18.3. Node voltages at one temperature give 2.31 and 16.9, but that pair misses VREF at 110 C by about 15 mV (doc/notes/model-chain-gains.md).
 
-The model's figures come from the same CI run (bench model, 8 seeds a corner). The transistors' codes spread over 11 to 17 at typical, 10 to 17 at slow and 12 to 17 at fast, and the model found the same code on every one of the 24 seeds.
+The model's figures come from the same CI run (bench model, 8 seeds a corner). The transistors' codes spread over 11 to 17 at typical, 10 to 17 at slow and 12 to 17 at fast. The model found the same code on 23 of the 24 seeds. On the other (typical, seed 8) the fitted model puts VREF_A - VREF_B at code 14 at -0.039 mV, and the comparator's offset of -55 uV at that seed keeps code 14, where the DC search, which has no comparator, stops at 13.
 
 | corner | seeds | transistors' codes | code error (steps) | worst VREF error at that code (mV) | ready in the model (us) |
 |---|---|---|---|---|---|
-| typical | 8 | 11 to 17 | 0 | 0.050 | 173.5 |
+| typical | 8 | 11 to 17 | 0 on 7 seeds, 1 on one | 0.050 | 173.5 |
 | slow | 8 | 10 to 17 | 0 | 0.036 | 176.5 |
 | fast | 8 | 12 to 17 | 0 | 0.056 | 172.5 |
 
@@ -176,7 +176,7 @@ Every binding row is met. Two stretch rows are missed and printed, and gate noth
 - error_3sigma, 1.95% against 0.6% at slow and 110 C. The figure is the mean error plus three sigma, and the mean alone is +0.68%, the slow corner's own shift of VREF, so even a part with no mismatch would miss 0.6% there. The sigma of 0.42% comes from the bipolar pair Q1/Q2, which the calibration does not touch.
 - psrr_10hz_stretch, 64.3 dB against 72 dB at fast and 2.97 V (67.0 dB at typical, 67.5 dB at slow). At 10 Hz the rejection is 4 to 7 dB lower at 2.97 V than at the corner's own rail (71.2 dB at typical and 3.3 V, and at fast and 3.63 V), where the current amplifier's output PMOS has the least headroom.
 
-mismatch_yield is met with 39 of 40 seeds at 110 C, the least margin of any binding row (one seed).
+mismatch_yield is met with 39 of 40 seeds at 110 C, the least margin of any binding row (one seed). model_code sits on its limit at one typical seed, for the reason given under Model.
 
 ## Plots
 
