@@ -1,6 +1,5 @@
 """Known answers for benches/blocks/spread_budget.py and .sh: which devices keep their mismatch, and broken runs."""
 import os
-import stat
 import subprocess
 import sys
 import tempfile
@@ -9,6 +8,9 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 SCRIPT = os.path.join(ROOT, "benches", "blocks", "spread_budget.py")
 SHELL = os.path.join(ROOT, "benches", "blocks", "spread_budget.sh")
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+
+import stand_in  # noqa: E402
 
 NETLIST = """\
 * cells
@@ -119,13 +121,6 @@ class BrokenInputs(unittest.TestCase):
         self.assertFails(copy(NETLIST.replace(".subckt brr_startup", ".subckt brr_start"), "rest"))
 
 
-# ngspice stand-in: prints answers/<deck>.log, exits 1 where answers/<deck>.fail exists
-NGSPICE = """#!/bin/sh
-deck=$(basename "$2" .sp)
-cat "$SIGNOFF_DIR/answers/$deck.log" 2>/dev/null
-[ ! -f "$SIGNOFF_DIR/answers/$deck.fail" ]
-"""
-
 SEARCH = {"all": ("2.35712", "2.35688", "17", "-0.41"), "load_dac": ("2.35590", "2.35701", "12", "1.52")}
 PLAIN = {"pair_q1q2": "2.36011", "q4_q5": "2.35702", "resistors": "2.35644", "rest": "2.35731"}
 
@@ -141,33 +136,8 @@ def answers():
 
 
 def budget(logs, netlist=NETLIST, failing=()):
-    with tempfile.TemporaryDirectory() as folder:
-        bin_folder = os.path.join(folder, "bin")
-        run_folder = os.path.join(folder, "run")
-        os.makedirs(bin_folder)
-        os.makedirs(os.path.join(run_folder, "answers"))
-        ngspice = os.path.join(bin_folder, "ngspice")
-        with open(ngspice, "w") as handle:
-            handle.write(NGSPICE)
-        os.chmod(ngspice, os.stat(ngspice).st_mode | stat.S_IXUSR)
-        for group, text in logs.items():
-            with open(os.path.join(run_folder, "answers", f"run_{group}.log"), "w") as handle:
-                handle.write(text)
-        for group in failing:
-            open(os.path.join(run_folder, "answers", f"run_{group}.fail"), "w").close()
-        for name, text in (("cells.spice", netlist), ("header_in.spice", "* header\n")):
-            with open(os.path.join(folder, name), "w") as handle:
-                handle.write(text)
-        environment = dict(os.environ, SIGNOFF_DIR=run_folder,
-                           SIGNOFF_NETLIST=os.path.join(folder, "cells.spice"),
-                           SIGNOFF_HEADER=os.path.join(folder, "header_in.spice"),
-                           PATH=bin_folder + os.pathsep + os.environ["PATH"])
-        result = subprocess.run(["sh", SHELL], cwd=ROOT, env=environment, capture_output=True, text=True)
-        deck = ""
-        if result.returncode == 0:
-            with open(os.path.join(run_folder, "run_load_dac.sp")) as handle:
-                deck = handle.read()
-        return result, deck
+    return stand_in.run_bench(SHELL, {f"run_{group}": text for group, text in logs.items()}, netlist,
+                              [f"run_{group}" for group in failing], keep="run_load_dac.sp")
 
 
 class Shell(unittest.TestCase):

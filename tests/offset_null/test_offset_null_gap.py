@@ -1,6 +1,5 @@
 """Known answers for benches/offset_null_gap.py and the figures of offset_null.sh, and broken logs."""
 import os
-import stat
 import subprocess
 import sys
 import tempfile
@@ -10,8 +9,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 SCRIPT = os.path.join(ROOT, "benches", "offset_null_gap.py")
 SHELL = os.path.join(ROOT, "benches", "offset_null.sh")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "tests"))
 
 import offset_null_gap  # noqa: E402
+import stand_in  # noqa: E402
 
 NAMES = ("a_quarter", "a_half", "b_quarter", "b_half")
 
@@ -126,13 +127,6 @@ class BrokenLogs(unittest.TestCase):
         self.assertFails(logs(), names=())
 
 
-# ngspice stand-in: prints answers/<deck>.log, exits 1 where answers/<deck>.fail exists
-NGSPICE = """#!/bin/sh
-deck=$(basename "$2" .sp)
-cat "$SIGNOFF_DIR/answers/$deck.log" 2>/dev/null
-[ ! -f "$SIGNOFF_DIR/answers/$deck.fail" ]
-"""
-
 NETLIST = """\
 .subckt sg13g2_buf_1 A X VDD VSS
 .ends
@@ -142,28 +136,8 @@ NETLIST = """\
 
 
 def bench(texts, failing=()):
-    with tempfile.TemporaryDirectory() as folder:
-        bin_folder = os.path.join(folder, "bin")
-        run_folder = os.path.join(folder, "run")
-        os.makedirs(bin_folder)
-        os.makedirs(os.path.join(run_folder, "answers"))
-        ngspice = os.path.join(bin_folder, "ngspice")
-        with open(ngspice, "w") as handle:
-            handle.write(NGSPICE)
-        os.chmod(ngspice, os.stat(ngspice).st_mode | stat.S_IXUSR)
-        for name, text in texts.items():
-            with open(os.path.join(run_folder, "answers", name), "w") as handle:
-                handle.write(text)
-        for deck in failing:
-            open(os.path.join(run_folder, "answers", f"{deck}.fail"), "w").close()
-        for name, text in (("cells.spice", NETLIST), ("header_in.spice", "* header\n")):
-            with open(os.path.join(folder, name), "w") as handle:
-                handle.write(text)
-        environment = dict(os.environ, SIGNOFF_DIR=run_folder,
-                           SIGNOFF_NETLIST=os.path.join(folder, "cells.spice"),
-                           SIGNOFF_HEADER=os.path.join(folder, "header_in.spice"),
-                           PATH=bin_folder + os.pathsep + os.environ["PATH"])
-        return subprocess.run(["sh", SHELL], cwd=ROOT, env=environment, capture_output=True, text=True)
+    logs = {name[:-len(".log")]: text for name, text in texts.items()}
+    return stand_in.run_bench(SHELL, logs, NETLIST, failing)[0]
 
 
 # the bench itself checks for build/rtl/brr_cal_cosim.vvp, which make rtl builds
