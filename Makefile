@@ -27,11 +27,11 @@ tran: rtl pex
 
 # signoff sim also judges the nominal row, which belongs to the typical corner, at
 # slow, and exits 1 there. mc_runs.py then fails instead on any seed without its figures.
-MC_RUNS := build/signoff/broadrailref.sim.mc/spec/mc
+MC_SIM_RUNS := build/signoff/broadrailref.sim.mc/spec/mc
 
 mc: pex
 	-$(SIGNOFF) sim -j $(JOBS) $(CONFIG) mc --corner $(if $(filter typical,$(CORNER)),slow,$(CORNER)) --samples $(SEEDS) $(AT)
-	python3 scripts/mc_runs.py $(MC_RUNS)
+	python3 scripts/mc_runs.py $(MC_SIM_RUNS)
 
 psrr line tempco stability headroom slowramp gain: pex
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) $(AT)

@@ -49,12 +49,12 @@ cdec decision_h 0 10f
 bsplit split 0 v = abs(v(xdut.outa) - v(xdut.outb))
 bcommon common 0 v = (v(xdut.outa) + v(xdut.outb)) / 2
 
-* Both caps start empty, as after power-up, so the first track draws their full
+* All three caps start empty, as after power-up, so the first track draws their full
 * charge from VREF. Hold B tracks with hold A, so the first track B only moves it
 * from VREF_A to VREF_B.
 * see cmp_offset.sp for the gmin
 .options reltol=1e-5 gmin=1e-15
-.ic v(xdut.ha)=0 v(xdut.hb)=0
+.ic v(xdut.ha)=0 v(xdut.hb)=0 v(xdut.hl)=0
 
 .control
 let supply = @vdd[dc]
