@@ -99,7 +99,7 @@ of the first circuit, read from its netlists, benches and waveforms, added findi
      - major
      - LSB of 0.065% of Is, a step of 1.24 mV (0.36 pair sigma) with a range of 11 sigma
        (doc/notes/dac-step-size.md). The comparator's preamplifier is auto-zeroed while both holds track
-       position A, so its offset sigma is 0.041 mV and its budget closes (doc/notes/cmp-offset-autozero.md).
+       position A, so its offset sigma is 0.049 mV and its budget closes (doc/notes/cmp-offset-autozero.md).
      - row swap_residual (sigma after calibration at most half the sigma at code 16); row offset_null;
        the dac_transfer, dac_pair_sigma, cmp_noise and cal_settle block benches
    * - 15

@@ -53,15 +53,15 @@ All figures in this section come from the schematic. One DAC code moves one LSB 
 
 The fingers are single long devices with 0.3u gate fingers (0.3u/740u, 0.3u/370u, then one, two and four fingers of 185u), because stacks stall the operating point (doc/notes/dac-stack-convergence.md). Their gate area on lg is about 780 um2, the same as the 0.3u/84u fingers before, so the local loop keeps its margin (doc/notes/dac-gate-load.md). The step used to be 2.6 sigma of the pair, and the search then only removed the DAC's own half step (doc/notes/dac-step-size.md).
 
-The comparator holds VREF in each position on a 2.2 pF MIM cap, with a balance cap of the same size on vref during track B, and amplifies the held difference in an auto-zeroed preamplifier (gain near 18, 4 uA tail) ahead of the StrongARM. Hold B also tracks during track A, so the preamplifier stores its own offset at its output while both holds see the same VREF, and the StrongARM's offset is divided by the gain (doc/notes/cmp-offset-autozero.md). The figures are from the comparator's block benches on the schematic, with the round timing of brr_cal (`signoff sim benches/blocks/blocks.toml BENCH`, 40 seeds for the offset), run on the comparator of commit 9f913b9, before the balance cap was added. With it (commit 9136a94), cmp_offset without mismatch at typical gives 0.003 mV, against 0.001 mV before. The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so cmp_noise takes .noise of the frozen StrongARM in its integration phase weighted by the sinc squared of its integration time and referred back through the preamplifier's gain, the preamplifier's own noise sampled twice 11 us apart, and the kT/C noise of the holds and of the latch gates.
+The comparator holds VREF in each position on a 2.2 pF MIM cap, with a balance cap of the same size on vref during track B, and amplifies the held difference in an auto-zeroed preamplifier (gain near 18, 4 uA tail) ahead of the StrongARM. Hold B also tracks during track A, so the preamplifier stores its own offset at its output while both holds see the same VREF, and the StrongARM's offset is divided by the gain (doc/notes/cmp-offset-autozero.md). The figures are from the comparator's block benches on the schematic, with the round timing of brr_cal (`signoff sim benches/blocks/blocks.toml BENCH`, 40 seeds for the offset), run on the netlists of commit b76615a, whose comparator, balance cap included, is that of commit 9136a94. Before the balance cap (commit 9f913b9) the offset sigma was 0.041, 0.041 and 0.047 mV and the means -0.002 to -0.013 mV. With the balance cap, whose switch has no dummy, the sigma is 0.049 to 0.056 mV. What raised it was not isolated. The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so cmp_noise takes .noise of the frozen StrongARM in its integration phase weighted by the sinc squared of its integration time and referred back through the preamplifier's gain, the preamplifier's own noise sampled twice 11 us apart, and the kT/C noise of the holds and of the latch gates.
 
 | figure | bench | typical | slow | fast |
 |---|---|---|---|---|
-| offset sigma, 40 seeds (mV) | cmp_offset | 0.041 | 0.041 | 0.047 |
-| offset mean, 40 seeds (mV) | cmp_offset | -0.002 | -0.004 | -0.013 |
+| offset sigma, 40 seeds (mV) | cmp_offset | 0.049 | 0.050 | 0.056 |
+| offset mean, 40 seeds (mV) | cmp_offset | -0.013 | -0.014 | -0.024 |
 | noise sigma, estimate (uV rms) | cmp_noise | 73 | 68 | 86 |
-| switch charge, A-B difference (mV) | cmp_kickback | 0.016 | 0.028 | 0.005 |
-| input-independent kickback error (mV) | cmp_kickback | 0.004 | 0.0035 | 0.0035 |
+| switch charge, A-B difference (mV) | cmp_kickback | 0.017 | 0.0285 | 0.0035 |
+| input-independent kickback error (mV) | cmp_kickback | 0.0045 | 0.005 | 0.0035 |
 | decision delay at 1 / 0.2 / 0.02 mV (ns) | cmp_delay | 48 / 51 / 56 | 52 / 55 / 61 | 53 / 57 / 63 |
 | hold A / hold B droop over 20 us (uV) | cmp_droop | 0 / 0 | 0 / 0 | 27 / 49 |
 | preamplifier gain | cmp_bias | 18.0 | 17.1 | 16.7 |
@@ -87,14 +87,14 @@ The offset sigma, the noise, the kickback and switch-charge difference and the s
 
 | term (mV) | bench | typical | slow | fast |
 |---|---|---|---|---|
-| offset sigma | cmp_offset | 0.041 | 0.041 | 0.047 |
+| offset sigma | cmp_offset | 0.049 | 0.050 | 0.056 |
 | noise sigma, estimate | cmp_noise | 0.073 | 0.068 | 0.086 |
-| kickback and switch charge difference | cmp_kickback | 0.020 | 0.032 | 0.009 |
+| kickback and switch charge difference | cmp_kickback | 0.022 | 0.034 | 0.007 |
 | settling, null shift | cal_settle | 0.035 | 0.025 | 0.138 |
-| sum | | 0.17 | 0.17 | 0.28 |
+| sum | | 0.18 | 0.18 | 0.29 |
 | quarter step | cal_settle | 0.31 | 0.30 | 0.35 |
 
-The budget closes with a margin of 0.07 to 0.14 mV, the least at the fast corner, where VREF still moves by 0.2 to 0.4 mV/us when the holds open. The bare StrongARM had 0.68 mV of offset sigma, and the sum was 0.97 mV at typical. Taken at three sigma, offset and noise alone add to 0.34 mV at typical and 0.40 mV at fast, so a decision within about a third of a step of the null can still go either way, which the search's tolerance of one step covers. The kT/C noise of the 2.2 pF holds is most of the noise, and halving it would take four times the cap on VREF during track A.
+The budget closes with a margin of 0.06 to 0.13 mV, the least at the fast corner, where VREF still moves by 0.2 to 0.4 mV/us when the holds open. The bare StrongARM had 0.68 mV of offset sigma, and the sum was 0.97 mV at typical. Taken at three sigma, offset and noise alone add to 0.37 mV at typical and 0.43 mV at fast, so a decision within about a third of a step of the null can still go either way, which the search's tolerance of one step covers. The kT/C noise of the 2.2 pF holds is most of the noise, and halving it would take four times the cap on VREF during track A.
 
 ## VREF spread by source
 

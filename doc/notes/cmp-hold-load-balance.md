@@ -11,3 +11,5 @@ Hold B tracks in both positions, so during track A vref carries both 2.2 pF hold
 ## Fix
 
 A third cap of the same size, behind a copy of the hold B switch, stands on vref while track_b is high, so vref carries two hold caps in both positions. cal_settle then gives a null shift of +0.14 mV at fast and -0.03 mV at typical.
+
+The balance cap's switch has no dummy. Over 40 seeds, cmp_offset with the balance cap gives an offset sigma of 0.049, 0.050 and 0.056 mV (typical, slow, fast), against 0.041, 0.041 and 0.047 mV without it, and the comparator budget still closes (doc/block_results.md). Which part of the balance cap raised the sigma was not isolated.
