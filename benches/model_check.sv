@@ -61,7 +61,6 @@ module model_check;
         end
         #1000;
         $display("model code %0d", dac);
-        $display("model vref %.7f", vref);
         $display("model vref_at_code %.7f", vref_at_code);
         $display("model ready_us %.3f", $realtime / 1000.0);
         $finish;

@@ -25,7 +25,8 @@ def fail(message):
 
 
 def read_fit_lines(path):
-    """Lines 'fit KIND numbers...' of an ngspice log, as (KIND, [numbers])."""
+    """Lines 'fit KIND numbers...' and 'search KIND number' of an ngspice log,
+    as (fit or search, KIND, [numbers])."""
     lines = []
     try:
         text = open(path).read()
@@ -33,20 +34,20 @@ def read_fit_lines(path):
         fail(f"cannot read {path}: {error}")
     for line in text.splitlines():
         words = line.split()
-        if len(words) < 3 or words[0] != "fit":
+        if len(words) < 3 or words[0] not in ("fit", "search"):
             continue
         try:
             values = [float(word) for word in words[2:]]
         except ValueError:
             fail(f"unreadable line in {path}: {line!r}")
-        lines.append((words[1], values))
+        lines.append((words[0], words[1], values))
     return lines
 
 
-def only(lines, kind, count, path):
-    found = [values for name, values in lines if name == kind]
+def only(lines, kind, count, path, prefix="fit"):
+    found = [values for first, name, values in lines if first == prefix and name == kind]
     if len(found) != count:
-        fail(f"{path} has {len(found)} 'fit {kind}' lines, expected {count}")
+        fail(f"{path} has {len(found)} '{prefix} {kind}' lines, expected {count}")
     return found
 
 
@@ -203,15 +204,11 @@ def main():
         header.write(f"`define RAMP_NS {ramp * 1e9:.6g}\n")
 
     # the transistors' search
-    search_code = search_vref = None
-    for line in open(fit_log):
-        words = line.split()
-        if len(words) == 3 and words[0] == "search" and words[1] == "code":
-            search_code = int(words[2])
-        if len(words) == 3 and words[0] == "search" and words[1] == "vref":
-            search_vref = float(words[2])
-    if search_code is None or search_vref is None:
-        fail(f"{fit_log} has no search code and vref")
+    search_code = only(fit, "code", 1, fit_log, prefix="search")[0]
+    search_vref = only(fit, "vref", 1, fit_log, prefix="search")[0]
+    if len(search_code) != 1 or len(search_vref) != 1 or search_code[0] != int(search_code[0]):
+        fail(f"{fit_log} has no single search code and vref")
+    search_code, search_vref = int(search_code[0]), search_vref[0]
 
     # the model's search in Icarus
     rtl = os.path.join(args.root, "rtl")
@@ -234,7 +231,7 @@ def main():
         words = line.split()
         if len(words) == 3 and words[0] == "model":
             model[words[1]] = float(words[2])
-    for key in ("code", "vref", "vref_at_code", "ready_us"):
+    for key in ("code", "vref_at_code", "ready_us"):
         if key not in model:
             fail(f"model_check.log has no 'model {key}' line")
 
