@@ -13,15 +13,21 @@ FOLDER = re.compile(r"^(\w+?)_temp_([-\d.]+)_vdd_([\d.]+)_sample_(\d+)$")
 FIGURES = ("vref_before_v", "vref_after_v", "swap_before_mv", "swap_after_mv", "code")
 
 
-def read_figures(path):
-    figures = {}
+def read_printed(path):
+    """Every 'name = value' line of a run's log, values as printed. An Error line fails."""
+    printed = {}
     with open(path) as handle:
         for line in handle:
             if line.startswith("Error"):
                 raise ValueError(f"{path}: {line.strip()}")
             match = re.match(r"^(\w+) = (\S+)$", line.strip())
             if match:
-                figures[match.group(1)] = float(match.group(2))
+                printed[match.group(1)] = match.group(2)
+    return printed
+
+
+def read_figures(path):
+    figures = {name: float(value) for name, value in read_printed(path).items()}
     for name in FIGURES:
         if name not in figures:
             raise ValueError(f"{path}: no {name}")

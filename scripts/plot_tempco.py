@@ -2,8 +2,9 @@
 """VREF against temperature from tempco runs: plot_tempco.py OUT.png RUN_DIR..."""
 import math
 import os
-import re
 import sys
+
+from mc_runs import read_printed
 
 TEMPERATURES = [5.0 * step for step in range(23)]
 
@@ -26,14 +27,7 @@ def read_sweep(path):
 
 
 def read_figures(path):
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            if line.startswith("Error"):
-                raise ValueError(f"{path}: {line.strip()}")
-            match = re.match(r"^(\w+) = (\S+)$", line.strip())
-            if match:
-                figures[match.group(1)] = match.group(2)
+    figures = read_printed(path)
     for name in ("code", "tc_ppm"):
         if name not in figures:
             raise ValueError(f"{path}: no {name}")
