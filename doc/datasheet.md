@@ -4,6 +4,8 @@ broadrailref is a self-biased bandgap voltage reference for the 3.3 V rail of a 
 
 The core hangs from VREF itself, and a current amplifier of gain K = 5.8 feeds VREF from the rail, so the rail sees only the output resistance of one long PMOS mirror. VREF is 2.3 VBE (Q4 and a VBE multiplier on Q5) plus a PTAT gain near 16.8 times the voltage across R1, which the amplifier's 8:1 bipolar pair holds at VT ln 8. The amplifier's PMOS load pair can be swapped. A successive-approximation controller compares VREF in both positions on two hold caps and sets a 5-bit offset DAC in the load pair until they agree.
 
+The figures below come from the clean-clone CI run of commit b76615a (extracted core, the other blocks on their schematics), except the noise, an estimate from .noise described under Noise.
+
 | figure | typical | worst over the corners |
 |---|---|---|
 | VREF after ready (V) | 2.3572 | within -0.60% and +0.53% of 2.3572 V |
@@ -166,7 +168,7 @@ Below 10 Hz nearly all of the noise is flicker noise of the load pair MP7 and MP
 
 ## Layout
 
-The drawn core (brr_core) measures about 266 x 257 um, 68,524 um2 as signoff measures it. It has no error in the kit's KLayout DRC deck and matches its schematic in netgen LVS. Q1 and Q2 form a 3x3 common centroid of 64-instance cells inside a ring of dummies, the load pair and MP6 are interdigitated between end dummies, and the resistors are 1u x 20u rppd unit strips with dummy strips at the ends of each array (doc/plots/core_layout.png).
+The drawn core (brr_core) measures about 266 x 257 um, 68,524 um2 as signoff measures it. In the CI run of commit b76615a it has no error in the kit's KLayout DRC deck and matches its schematic in netgen LVS. Q1 and Q2 form a 3x3 common centroid of 64-instance cells inside a ring of dummies, the load pair and MP6 are interdigitated between end dummies, and the resistors are 1u x 20u rppd unit strips with dummy strips at the ends of each array (doc/plots/core_layout.png).
 
 The controller goes through the kit's stock OpenROAD flow for ihp-sg13g2 (flow/run.sh), with the flow repairing at the slow and fast Liberty corners together and each corner then timed alone with a 5% derate. In the CI run above it has 179 standard cells (30 flip-flops, 2,830 um2) on a 110.4 x 109.6 um die and routes with no violation (doc/plots/brr_cal_routed.png). The least setup slack is 299.9 ns, set by the 200 ns input budget against the falling-edge flip-flop of decision, and the least hold slack is 0.125 ns, on the second stage of the bias_ok synchroniser at the fast corner.
 
