@@ -165,3 +165,4 @@ test-scripts: rtl
 	python3 tests/blocks/test_noise_share.py
 	python3 tests/blocks/test_spread_budget.py
 	python3 tests/offset_null/test_offset_null_gap.py
+	python3 tests/layout/test_lvs_mend.py

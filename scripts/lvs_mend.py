@@ -13,6 +13,9 @@ and stalled the slow corner. Every MOS of the core is a generator cell with one 
 and its own source and drain, 0.34 um long, so as, ad, ps and pd are set from w to
 what that drawn diffusion gives. Magic reads every
 label of the GDS as a port, so the subcircuit line takes the schematic's ports.
+Magic writes the coupling capacitors in another order on every run, which moves the
+last digits of every transient; they are written sorted by their two nets, renumbered,
+so that one layout gives one netlist (doc/notes/transient-stall-power-edges.md).
 """
 import argparse
 import re
@@ -34,6 +37,7 @@ name, ports = header.group(1), header.group(2).split()
 
 lines = open(args.source).read().replace("\n+", " ").splitlines()
 kept = []
+capacitors = []
 dummies = 0
 bipolars = 0
 for line in lines:
@@ -43,6 +47,15 @@ for line in lines:
         if missing:
             sys.exit(f"{args.source}: ports {' '.join(missing)} are not labelled")
         line = " ".join([".subckt", name] + ports)
+    if line.startswith("C"):
+        # C<n> <net> <net> <value> [comment]: placed at the first one, sorted below
+        words = line.split()
+        if len(words) < 4:
+            sys.exit(f"{args.source}: capacitor line without two nets and a value: {line}")
+        if not capacitors:
+            kept.append(None)
+        capacitors.append(sorted(words[1:3]) + words[3:])
+        continue
     if line.startswith("X"):
         words = line.split()
         pins = [word for word in words[1:] if "=" not in word]
@@ -65,7 +78,12 @@ for line in lines:
         line = " ".join(words)
     kept.append(line)
 
+capacitors.sort()
+if capacitors:
+    place = kept.index(None)
+    kept[place:place + 1] = [" ".join([f"C{number}"] + words) for number, words in enumerate(capacitors)]
+
 if bipolars == 0 or dummies == 0:
     sys.exit(f"{args.source}: {bipolars} npn13G2 and {dummies} dummies, the layout has both")
 open(args.target, "w").write("\n".join(kept) + "\n")
-print(f"{bipolars} npn13G2 kept, {dummies} shorted dummies dropped")
+print(f"{bipolars} npn13G2 kept, {dummies} shorted dummies dropped, {len(capacitors)} capacitors sorted")
