@@ -103,7 +103,7 @@ brr_cal leaves reset with ready low, swap low, both holds tracking and the DAC a
 
 One DAC code moves 0.065% of Is from one load to the other, a step of 1.24 mV in VREF_A - VREF_B at typical, which is 0.36 sigma of the load pair. The 31 codes span 11 sigma of the pair each way.
 
-The whole-circuit search lands within one step of the DC search. With load offsets planted in copies of the core (offset_null) three cases end on the DC code and one a code below. Every start-up run ends at 15 but the one at typical and 0 C, which ends at 16. The DC search gives 15 there, as at 27 C, with its null half-way between 15 and 16 (VREF_A - VREF_B is +0.60 mV at 15 and -0.60 mV at 16), so an error of half a step moves the transient's code. It took the removal of a swap-bus coupling in the drawn core and a faster local loop (doc/notes/cal-offset-null-gap.md). The comparator stores the offset of its preamplifier while both holds track position A, which brings its offset sigma from 0.68 to 0.049 mV (cmp_offset, 40 seeds), and its budget of offset, noise, kickback and settling closes at 0.18 mV against a quarter step of 0.31 mV at typical, and at 0.29 against 0.35 mV at fast (doc/block_results.md, doc/notes/cmp-offset-autozero.md).
+The whole-circuit search lands within one step of the DC search. With load offsets planted in copies of the core (offset_null) three cases end on the DC code and one a code below. Every start-up run ends at 15 but the one at typical and 0 C, which ends at 16. The DC search gives 15 there, as at 27 C, with its null half-way between 15 and 16 (VREF_A - VREF_B is +0.60 mV at 15 and -0.60 mV at 16), so an error of half a step moves the transient's code. It took the removal of a swap-bus coupling in the drawn core and a faster local loop (doc/notes/cal-offset-null-gap.md). The comparator stores the offset of its preamplifier while both holds track position A, which brings its offset sigma from 0.68 to 0.049 mV (cmp_offset, 40 seeds), and its budget of offset, noise, kickback and settling closes at 0.21 mV against a quarter step of 0.31 mV at typical, and at 0.21 against 0.35 mV at fast (doc/block_results.md, doc/notes/cmp-offset-autozero.md).
 
 ## Use
 

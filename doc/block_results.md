@@ -71,13 +71,13 @@ The comparator benches set gmin to 1e-15, because the default gmin drains about 
 
 ### Settling of VREF after a swap
 
-Every swap of the load pair dips VREF, and the local loop brings it back. cal_settle runs three search rounds of brr_top with the round timing of brr_cal (codes 16, 15, 16, 15) and compares the held difference with the DC difference of the same code. The null shift is how far the held difference moves the zero crossing between codes 15 and 16, in mV of VREF_A - VREF_B. A gain error of the held difference does not move the null. With 8 cycles of tracking and the 5 pF Miller cap the shift was -0.37 mV at typical and -1.19 mV at the fast corner on the schematic, and on the extracted core the swap_h bus beside lb added -1.4 mV (doc/notes/layout-swap-bus-coupling.md). The table is for the present core (1.7 pF, shielded swap buses), the auto-zeroed comparator with its balance cap and brr_cal's 9-cycle tracks, on the extracted core (`signoff sim benches/blocks/blocks.toml cal_settle` on the netlists of commit 9136a94). Without the balance cap the fast corner gave +0.39 mV (doc/notes/cmp-hold-load-balance.md).
+Every swap of the load pair dips VREF, and the local loop brings it back. cal_settle runs three search rounds of brr_top with the round timing of brr_cal (codes 16, 15, 16, 15) and compares the held difference with the DC difference of the same code. The null shift is how far the held difference moves the zero crossing between codes 15 and 16, in mV of VREF_A - VREF_B. A gain error of the held difference does not move the null. With 8 cycles of tracking and the 5 pF Miller cap the shift was -0.37 mV at typical and -1.19 mV at the fast corner on the schematic, and on the extracted core the swap_h bus beside lb added -1.4 mV (doc/notes/layout-swap-bus-coupling.md). The table is for the present core (1.7 pF, shielded swap buses), the auto-zeroed comparator with its balance cap, the DAC with its 10 fF finger caps and brr_cal's 9-cycle tracks, on the extracted core. The typical, slow and fast columns come from `signoff sim benches/blocks/blocks.toml cal_settle` with the finger caps. The cross-corner columns are from the netlists of commit 9136a94, before the finger caps, and were not run again. Without the finger caps, the same day's run gave -0.03, +0.03 and +0.14 mV at typical, slow and fast (doc/notes/transient-stall-power-edges.md). Without the balance cap the fast corner gave +0.39 mV (doc/notes/cmp-hold-load-balance.md).
 
 | figure, 9 us tracks | bench | typical | slow | fast | slow-fast cross | fast-slow cross |
 |---|---|---|---|---|---|---|
-| null shift (mV) | cal_settle | -0.03 | +0.02 | +0.14 | -0.04 | -0.01 |
-| VREF slope when hold A opens (mV/us) | cal_settle | 0.07 | -0.11 | -0.41 | 0.05 | 0.09 |
-| VREF slope when hold B opens (mV/us) | cal_settle | 0.09 | -0.06 | -0.24 | 0.08 | 0.11 |
+| null shift (mV) | cal_settle | -0.07 | +0.03 | +0.06 | -0.04 | -0.01 |
+| VREF slope when hold A opens (mV/us) | cal_settle | 0.07 | -0.12 | -0.38 | 0.05 | 0.09 |
+| VREF slope when hold B opens (mV/us) | cal_settle | 0.10 | -0.08 | -0.25 | 0.08 | 0.11 |
 
 cal_settle sets rshunt to 1e14 in place of the 1e12 of the top-level benches, which drains the hold nodes through the internal nodes of their devices (doc/notes/cal-rshunt-hold-droop.md).
 
@@ -90,11 +90,11 @@ The offset sigma, the noise, the kickback and switch-charge difference and the s
 | offset sigma | cmp_offset | 0.049 | 0.050 | 0.056 |
 | noise sigma, estimate | cmp_noise | 0.073 | 0.068 | 0.086 |
 | kickback and switch charge difference | cmp_kickback | 0.022 | 0.034 | 0.007 |
-| settling, null shift | cal_settle | 0.035 | 0.025 | 0.138 |
-| sum | | 0.18 | 0.18 | 0.29 |
+| settling, null shift | cal_settle | 0.070 | 0.030 | 0.063 |
+| sum | | 0.21 | 0.18 | 0.21 |
 | quarter step | cal_settle | 0.31 | 0.30 | 0.35 |
 
-The budget closes with a margin of 0.06 to 0.13 mV, the least at the fast corner, where VREF still moves by 0.2 to 0.4 mV/us when the holds open. The bare StrongARM had 0.68 mV of offset sigma, and the sum was 0.97 mV at typical. Taken at three sigma, offset and noise alone add to 0.37 mV at typical and 0.43 mV at fast, so a decision within about a third of a step of the null can still go either way, which the search's tolerance of one step covers. The kT/C noise of the 2.2 pF holds is most of the noise, and halving it would take four times the cap on VREF during track A.
+The budget closes with a margin of 0.10 to 0.14 mV, the least at typical. At the fast corner VREF still moves by 0.2 to 0.4 mV/us when the holds open. The bare StrongARM had 0.68 mV of offset sigma, and the sum was 0.97 mV at typical. Taken at three sigma, offset and noise alone add to 0.37 mV at typical and 0.43 mV at fast, so a decision within about a third of a step of the null can still go either way, which the search's tolerance of one step covers. The kT/C noise of the 2.2 pF holds is most of the noise, and halving it would take four times the cap on VREF during track A.
 
 ## VREF spread by source
 

@@ -64,7 +64,7 @@ The times in the table come from two runs at typical, 3.3 V and 27 C: bias_ok fr
 
 A fall of bias_ok at any time, such as a dip of the rail, returns the controller to its wait with ready low, so every rise of the rail recalibrates. When the rail falls to 0 V, ready falls at most 2.74 us after VREF leaves its band (railoff_ready_delay).
 
-One DAC code moves 0.065% of the sense current from one load to the other. That is a step of 1.24 mV in VREF_A - VREF_B at typical and 0.36 sigma of the load pair, and the 31 codes span 11 sigma of the pair each way. The comparator stores its preamplifier's offset while both holds track position A. Its offset sigma is 0.049 mV over 40 seeds at typical, and its budget of offset, noise, kickback and settling is 0.18 mV at typical and 0.29 mV at fast, against a quarter step of 0.31 and 0.35 mV (doc/block_results.md, schematic).
+One DAC code moves 0.065% of the sense current from one load to the other. That is a step of 1.24 mV in VREF_A - VREF_B at typical and 0.36 sigma of the load pair, and the 31 codes span 11 sigma of the pair each way. The comparator stores its preamplifier's offset while both holds track position A. Its offset sigma is 0.049 mV over 40 seeds at typical, and its budget of offset, noise, kickback and settling is 0.21 mV at typical and at fast, against a quarter step of 0.31 and 0.35 mV (doc/block_results.md; the settling term is from cal_settle on the extracted core, the others from the schematic).
 
 ## Performance
 
