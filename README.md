@@ -27,13 +27,13 @@ with Q5 as a VBE multiplier, which puts the zero-TC point near 2.4 V. At power-u
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of commit b76615a (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/broadrailref.toml), with brr_core from its extracted layout and the other blocks on their schematics. The model rows compare the real-number model with those transistors, and the logic and flow rows come from Icarus and OpenROAD. The limits are the specification's, held in signoff/broadrailref.limits.toml. current_amp_gain, swap_residual, offset_null and the railoff rows are the design's own, in signoff/broadrailref.toml, and core_vref is in signoff/core.toml. Where a row is taken at two temperatures, the worst value is given. doc/datasheet.md has each row's conditions and margin, the model's agreement seed by seed, what the calibration removes, the output noise and the plots.
+Every figure below was printed by the clean-clone CI run of commit aac960b (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/broadrailref.toml), with brr_core from its extracted layout and the other blocks on their schematics. The model rows compare the real-number model with those transistors, and the logic and flow rows come from Icarus and OpenROAD. The limits are the specification's, held in signoff/broadrailref.limits.toml. current_amp_gain, swap_residual, offset_null and the railoff rows are the design's own, in signoff/broadrailref.toml, and core_vref is in signoff/core.toml. Where a row is taken at two temperatures, the worst value is given. doc/datasheet.md has each row's conditions and margin, the model's agreement seed by seed, what the calibration removes, the output noise and the plots.
 
 | row | limit | typical | slow | fast |
 |---|---|---|---|---|
 | main_typical, VREF after ready (V) | 2.3 to 2.6 | 2.3572 | | |
 | main_corners, VREF after ready against nominal (%) | within 1.45 | +0.001 | +0.529 | -0.603 |
-| startup, 10 us ramp to 2.97 V, 0 and 110 C (us) | at most 200 | 182.4 | 184.4 | 180.4 |
+| startup, 10 us ramp to 2.97 V, 0 and 110 C (us) | at most 200 | 182.3 | 184.4 | 180.3 |
 | supply_current after ready (uA) | at most 40 | 16.48 | | |
 | nominal, VREF after the DC search against 2.3572 V (%) | within 0.05 | +0.001 | | |
 | mismatch_yield, 40 seeds at 2.97 V, share within 1.45% | at least 0.95 | | 1.000 at 0 C, 0.975 at 110 C | |
@@ -41,14 +41,14 @@ Every figure below was printed by the clean-clone CI run of commit b76615a (`bas
 | tempco, box, 0 to 110 C at 3.3 V (ppm/C) | at most 60 | 14.8 | 13.0 | 27.2 |
 | psrr_10hz at 2.97 V (dB) | at least 60 | 67.0 | 67.5 | 64.3 |
 | psrr_10hz_stretch (dB) | at least 72 | 67.0 | 67.5 | 64.3, missed |
-| psrr_1mhz (dB) | at least 25 | 54.4 | 58.0 | 51.8 |
+| psrr_1mhz (dB) | at least 25 | 54.4 | 57.8 | 51.8 |
 | line_regulation, 2.97 to 3.63 V (mV) | at most 2 | 0.19 | 0.17 | 0.28 |
 | npn_vce, largest VCE (V) | at most 1.5 | 1.00 | 1.06 | 0.90 |
-| stability_local, phase margin (deg) | at least 45 | 61.2 | 63.6 | 58.8 |
-| stability_global, peak loop gain (dB) | at most -6 | -10.2 | -9.4 | -10.7 |
+| stability_local, phase margin (deg) | at least 45 | 61.3 | 63.7 | 58.9 |
+| stability_global, peak loop gain (dB) | at most -6 | -10.2 | -9.4 | -10.8 |
 | slow_ramp_start, 1 ms ramp to 2.97 V, 0 and 110 C (%) | within 1.45 | -0.13 | +0.64 | -0.62 |
 | model_code, 8 seeds a corner (steps) | at most 1 | 1 | 0 | 0 |
-| model_vref, 8 seeds a corner (mV) | at most 3 | 0.050 | 0.036 | 0.056 |
+| model_vref, 8 seeds a corner (mV) | at most 3 | 0.040 | 0.036 | 0.056 |
 | logic_bench, failed cases | 0 | 0 | | |
 | logic_cases | at least 40 | 61 | | |
 | reset_test, unknown outputs after reset | 0 | 0 | | |
@@ -58,12 +58,12 @@ Every figure below was printed by the clean-clone CI run of commit b76615a (`bas
 | current_amp_gain, K | 5 to 6 | 5.78 | 5.77 | 5.79 |
 | swap_residual, sigma of VREF_A - VREF_B after calibration, 40 seeds (mV) | at most 1.68 | | 0.35 at 0 C, 0.44 at 110 C | |
 | offset_null, planted offsets, transient against DC code (steps) | at most 1 | 1 | | |
-| railoff_ready_delay, VREF out of band to ready low (us) | at most 5 | 2.74 | 2.54 | 2.25 |
+| railoff_ready_delay, VREF out of band to ready low (us) | at most 5 | 2.77 | 2.58 | 2.24 |
 | railoff_ready_low, samples with ready high while the rail is down | 0 | 0 | 0 | 0 |
 | railoff_code, second calibration against the first (steps) | at most 1 | 0 | 0 | 0 |
 | core_vref, VREF at the operating point, signoff/core.toml (V) | 2.3 to 2.6 | 2.3566 | 2.3691 | 2.3423 |
 
-Both configurations ended SIGNOFF PASS: signoff/core.toml with zero DRC errors and an LVS match, and signoff/broadrailref.toml with every row met and all three of its planted faults caught. signoff/pending is empty. The two stretch rows, error_3sigma and psrr_10hz_stretch, are missed and printed, and gate nothing (doc/datasheet.md says why). The CI run took 20 min 34 s on 8 cores and 108.1 CPU-minutes (106 min 57 s user, 1 min 10 s sys).
+Both configurations ended SIGNOFF PASS: signoff/core.toml with zero DRC errors and an LVS match, and signoff/broadrailref.toml with every row met and all three of its planted faults caught. signoff/pending is empty. The two stretch rows, error_3sigma and psrr_10hz_stretch, are missed and printed, and gate nothing (doc/datasheet.md says why). The CI run took 23 min 19 s on 8 cores and 119.6 CPU-minutes (118 min 21 s user, 1 min 17 s sys), with other simulations sharing the cores for part of it.
 
 ## Blocks
 
@@ -82,7 +82,7 @@ Both configurations ended SIGNOFF PASS: signoff/core.toml with zero DRC errors a
 
 The bipolar instance lists in brr_core.spice are written by scripts/gen_core_arrays.py. Every npn13G2 is its own instance, because the kit draws its mismatch once per instance.
 
-brr_core is drawn by layout/brr_core.tcl in Magic from the kit's device generators and the kit's npn13G2 cell. Q1 and Q2 form a 3x3 common centroid of 64-instance cells with Q2 in the centre, inside a ring of dummies. The load pair is interdigitated with MP6 between end dummies, and the resistors are 1u/20u rppd unit strips with dummy strips at the ends of each array. The core measures about 266 x 257 um (68,524 um2 as signoff measures it), passes the kit's KLayout DRC deck with no error and matches its schematic in netgen LVS (`make layout lvs pex` in the CI run of commit b76615a). The plot in doc/plots/core_layout.png is drawn by `make plots-layout`.
+brr_core is drawn by layout/brr_core.tcl in Magic from the kit's device generators and the kit's npn13G2 cell. Q1 and Q2 form a 3x3 common centroid of 64-instance cells with Q2 in the centre, inside a ring of dummies. The load pair is interdigitated with MP6 between end dummies, and the resistors are 1u/20u rppd unit strips with dummy strips at the ends of each array. The core measures about 266 x 257 um (68,524 um2 as signoff measures it), passes the kit's KLayout DRC deck with no error and matches its schematic in netgen LVS (`make layout lvs pex` in the CI run of commit aac960b). The plot in doc/plots/core_layout.png is drawn by `make plots-layout`.
 
 ## Ports
 
@@ -124,7 +124,7 @@ Other targets while designing:
 | `make mc SEEDS=40 VDD=2.97` | the DC offset search at the slow corner for each seed, with VREF before and after |
 | `make psrr CORNER=fast` | rejection from 1 Hz to 10 MHz into 10 pF |
 | `make tempco`, `line`, `headroom`, `stability`, `slowramp`, `gain`, `railoff`, `offset_null` | one bench at CORNER |
-| `make layout lvs pex` | the core's GDS, Magic and KLayout DRC, netgen LVS and C-only extraction into build/layout/ |
+| `make layout lvs pex` | the core's GDS, Magic and KLayout DRC, netgen LVS and C-only extraction into build/layout/; the extracted capacitors are written sorted, so one layout gives one netlist |
 | `make plots-layout`, `make check-rules` | the layout plot, and the LU.b and wide-metal spacing figures of the core |
 | `make plots JOBS=4` | every datasheet plot from its own runs, about 24 CPU-minutes, most of them in the 80 runs of mc |
 | `make noise CORNER=fast` | VREF's output noise from .noise, and one rppd strip against 4kTR |

@@ -53,7 +53,7 @@ All figures in this section come from the schematic. One DAC code moves one LSB 
 
 The fingers are single long devices with 0.3u gate fingers (0.3u/740u, 0.3u/370u, then one, two and four fingers of 185u), because stacks stall the operating point (doc/notes/dac-stack-convergence.md). Their gate area on lg is about 780 um2, the same as the 0.3u/84u fingers before, so the local loop keeps its margin (doc/notes/dac-gate-load.md). The step used to be 2.6 sigma of the pair, and the search then only removed the DAC's own half step (doc/notes/dac-step-size.md).
 
-The comparator holds VREF in each position on a 2.2 pF MIM cap, with a balance cap of the same size on vref during track B, and amplifies the held difference in an auto-zeroed preamplifier (gain near 18, 4 uA tail) ahead of the StrongARM. Hold B also tracks during track A, so the preamplifier stores its own offset at its output while both holds see the same VREF, and the StrongARM's offset is divided by the gain (doc/notes/cmp-offset-autozero.md). The figures are from the comparator's block benches on the schematic, with the round timing of brr_cal (`signoff sim benches/blocks/blocks.toml BENCH`, 40 seeds for the offset), run on the netlists of commit b76615a, whose comparator, balance cap included, is that of commit 9136a94. Before the balance cap (commit 9f913b9) the offset sigma was 0.041, 0.041 and 0.047 mV and the means -0.002 to -0.013 mV. With the balance cap, whose switch has no dummy, the sigma is 0.049 to 0.056 mV. What raised it was not isolated. The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so cmp_noise takes .noise of the frozen StrongARM in its integration phase weighted by the sinc squared of its integration time and referred back through the preamplifier's gain, the preamplifier's own noise sampled twice 11 us apart, and the kT/C noise of the holds and of the latch gates.
+The comparator holds VREF in each position on a 2.2 pF MIM cap, with a balance cap of the same size on vref during track B, and amplifies the held difference in an auto-zeroed preamplifier (gain near 18, 4 uA tail) ahead of the StrongARM. Hold B also tracks during track A, so the preamplifier stores its own offset at its output while both holds see the same VREF, and the StrongARM's offset is divided by the gain (doc/notes/cmp-offset-autozero.md). The figures are from the comparator's block benches on the schematic, with the round timing of brr_cal (`signoff sim benches/blocks/blocks.toml BENCH`, 40 seeds for the offset), run on the netlists of commit b76615a, whose comparator, balance cap included, is that of commit 9136a94. Since then xmn2 of the output NOR latch has been doubled, so that the latch powers up with decision low (doc/notes/transient-stall-power-edges.md). The latch comes after the StrongARM, and cmp_delay with it gives the same delays at all three corners; the other comparator benches were not run again. Before the balance cap (commit 9f913b9) the offset sigma was 0.041, 0.041 and 0.047 mV and the means -0.002 to -0.013 mV. With the balance cap, whose switch has no dummy, the sigma is 0.049 to 0.056 mV. What raised it was not isolated. The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so cmp_noise takes .noise of the frozen StrongARM in its integration phase weighted by the sinc squared of its integration time and referred back through the preamplifier's gain, the preamplifier's own noise sampled twice 11 us apart, and the kT/C noise of the holds and of the latch gates.
 
 | figure | bench | typical | slow | fast |
 |---|---|---|---|---|
