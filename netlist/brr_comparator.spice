@@ -146,10 +146,9 @@ xmib setb outb vss vss sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmpb setb outb vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * NOR latch, holds the decision through reset
-* xmn2 is twice xmn4, so the latch powers up with decision low instead of sitting
-* at its balance point while the rail rises, where the transient solver stalled
-* (doc/notes/transient-stall-power-edges.md). It only pulls while decision_b is
-* high, so it never fights a set.
+* xmn2 is twice xmn4 to power up with decision low. A balanced latch sat at its
+* trip point as the rail rose and stalled the transient. xmn2 only pulls while
+* decision_b is high, so a set never fights it.
 xmn1 decision_h setb vss vss sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmn2 decision_h decision_b vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmp1 nor1 setb vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u

@@ -42,12 +42,10 @@ xmsb3 lb d3b f3 vss sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmsa4 la d4 f4 vss sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmsb4 lb d4b f4 vss sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* finger node caps, 10 fF MIM (2.6u x 2.6u) each
-* The finger nodes carry nanoamperes and have about 1 fF of their own. When the
-* rail falls through 1.1 V their voltage folds over in nanoseconds, and the
-* transient solver stalled there on one extraction order in eight. A code step
-* moves them by the la-lb difference, a few mV, so the charge they pass on is far
-* below one LSB held on the comparator (doc/notes/transient-stall-power-edges.md).
+* finger node caps
+* With about 1 fF of their own, the nanoampere finger nodes fold over within
+* nanoseconds as the rail falls, and the transient stalled there. 10 fF moves the
+* null by under 0.1 mV (doc/notes/transient-stall-power-edges.md).
 xcf0 f0 vss cap_cmim w=2.6u l=2.6u
 xcf1 f1 vss cap_cmim w=2.6u l=2.6u
 xcf2 f2 vss cap_cmim w=2.6u l=2.6u

@@ -4,7 +4,7 @@
 
 A sign-off run failed on spec where the clean-clone runs here had passed. Three more spec runs of the same commit, each on a fresh extraction, gave one failure:
 
-- railoff at the fast corner stopped with "Timestep too small" at 206.912 us, as the rail fell through 1.12 V;
+- railoff at the fast corner stopped with "Timestep too small" at 206.912 us, as the rail fell through 1.12 V.
 - offset_null, case a_half, stopped the same way at 1.891 us, as the rail rose through 0.62 V.
 
 Both named the first Q1 instance of the extracted core, which is where ngspice reports a whole matrix that does not converge.
