@@ -7,7 +7,7 @@ A sign-off run failed on spec where the clean-clone runs here had passed. Three 
 - railoff at the fast corner stopped with "Timestep too small" at 206.912 us, as the rail fell through 1.12 V.
 - offset_null, case a_half, stopped the same way at 1.891 us, as the rail rose through 0.62 V.
 
-Both named the first Q1 instance of the extracted core, which is where ngspice reports a whole matrix that does not converge.
+Both named instance x7 of Q1 in the extracted core. The fixes below lie elsewhere, in the comparator and the DAC.
 
 Magic writes the coupling capacitors of the extraction in another order on every run. Only that order differed between the four runs, and it moves the last digits of every transient. With the extraction's capacitor lines shuffled by fixed seeds, the start of the a_half transient (12 us) stopped at 1.891 us on 4 orders of 80. The railoff deck at fast (230 us) stopped at 206.912 us on 2 orders of 16. Every stop came at the same time point, so each is one hard step that rounding decides.
 
