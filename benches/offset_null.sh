@@ -21,11 +21,20 @@ fi
 # case, drain net of the widened unit, width factor
 # One unit in 4 widened by 4 to 8% moves the DC search by about 8 or 14 codes
 # from 16, a quarter and a half of the range. B answers a little more strongly
-# than A, so its factors are smaller.
-cases="a_quarter:la:1.05 a_half:la:1.08 b_quarter:lb:1.04 b_half:lb:1.065"
+# than A, so its factors are smaller. b_near, about 4 codes from 16, is the case
+# that a first round taken before VREF has settled gets wrong: its MSB is decided
+# on a few millivolts.
+cases="a_quarter:la:1.05 a_half:la:1.08 b_quarter:lb:1.04 b_half:lb:1.065 b_near:lb:1.015"
 
-# ready comes near 171 us at typical
-tstop=185u
+# transient sets: deck prefix and controller clock (Hz)
+clocks="tran:1e6 tran_fast_clock:1.25e6"
+
+# brr_cal raises ready on the 160th rising edge after the one that first samples
+# bias_ok high. The budget gives bias_ok by 40 us, and 3 cycles cover the edge phase
+# and a margin. The decks halt at ready, so the bound costs nothing in a good run.
+stop_time() {
+    awk -v clock="$1" 'BEGIN { printf "%.5gu", 1e6*(40e-6 + 163/clock) }'
+}
 
 for entry in $cases; do
     name=${entry%%:*}
@@ -36,33 +45,28 @@ for entry in $cases; do
     [ -z "$stdcell" ] || echo ".include $stdcell" >> "cells_$name.spice"
     sed -e "s|@CELLS@|cells_$name.spice|" -e "s|@ROOT@|$root|g" \
         "$root/benches/offset_null.dc.sp" > "dc_$name.sp"
-    sed -e "s|@CELLS@|cells_$name.spice|" -e "s|@ROOT@|$root|g" -e "s|@TSTOP@|$tstop|" \
-        "$root/benches/offset_null.tran.sp" > "tran_$name.sp"
+done
+names=$(for entry in $cases; do echo "${entry%%:*}"; done)
+
+# the transients first, since they are the longest
+decks=""
+for run in $clocks; do
+    prefix=${run%%:*}
+    clock=${run#*:}
+    for name in $names; do
+        sed -e "s|@CELLS@|cells_$name.spice|" -e "s|@ROOT@|$root|g" -e "s|@CLOCK@|$clock|" \
+            -e "s|@TSTOP@|$(stop_time "$clock")|" \
+            "$root/benches/offset_null.tran.sp" > "${prefix}_$name.sp"
+        decks="$decks ${prefix}_$name"
+    done
+done
+for name in $names; do
+    decks="$decks dc_$name"
 done
 
-# two simulations at a time
-run_pair() {
-    status=0
-    ngspice -b "$1.sp" > "$1.log" 2>&1 &
-    first=$!
-    if [ -n "$2" ]; then
-        ngspice -b "$2.sp" > "$2.log" 2>&1 &
-        second=$!
-        wait $second || { echo "offset_null: ngspice failed on $2.sp" >&2; status=1; }
-    fi
-    wait $first || { echo "offset_null: ngspice failed on $1.sp" >&2; status=1; }
-    return $status
-}
+# four simulations at a time
+for deck in $decks; do echo "$deck"; done | xargs -n 1 -P 4 sh -c \
+    'ngspice -b "$1.sp" > "$1.log" 2>&1 || { echo "offset_null: ngspice failed on $1.sp" >&2; exit 1; }' \
+    deck || exit 1
 
-failed=0
-names=$(for entry in $cases; do echo "${entry%%:*}"; done)
-set -- $names
-run_pair "dc_$1" "dc_$2" || failed=1
-run_pair "dc_$3" "dc_$4" || failed=1
-run_pair "tran_$1" "tran_$2" || failed=1
-run_pair "tran_$3" "tran_$4" || failed=1
-
-if [ $failed -ne 0 ]; then
-    exit 1
-fi
 python3 "$root/benches/offset_null_gap.py" $names

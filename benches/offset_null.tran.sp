@@ -9,7 +9,7 @@ Vlogic vdd_logic 0 {vdd_logic}
 Cload vref 0 {cload}
 
 * clock straight into the controller's bridge, as in benches/startup.sp
-Vclk clk 0 sin({vdd_logic/2} {vdd_logic/2} 1meg 0 0 -90)
+Vclk clk 0 sin({vdd_logic/2} {vdd_logic/2} @CLOCK@ 0 0 -90)
 
 * reset through a stdcell buffer
 Vreset reset_source 0 pwl(0 0 2u 0 2.005u {vdd_logic})
@@ -46,6 +46,9 @@ Xbuf_dac2 dac2 dac2_o vdd_logic 0 sg13g2_buf_1
 Xbuf_dac1 dac1 dac1_o vdd_logic 0 sg13g2_buf_1
 Xbuf_dac0 dac0 dac0_o vdd_logic 0 sg13g2_buf_1
 
+* constant for the stop condition
+Vhalf logic_half 0 {vdd_logic/2}
+
 * reference
 Xtop vdd 0 vdd_logic vref trim0 trim1 trim2 trim3 trim4 trim5 swap track_a track_b strobe
 + dac0 dac1 dac2 dac3 dac4 decision bias_ok brr_top
@@ -55,7 +58,11 @@ Xtop vdd 0 vdd_logic vref trim0 trim1 trim2 trim3 trim4 trim5 swap track_a track
 
 .control
 set num_threads=1
-save vref ready dac0 dac1 dac2 dac3 dac4 vdd_logic
+save vref ready dac0 dac1 dac2 dac3 dac4 vdd_logic logic_half
+
+* The run halts where ready rises, since the code is final 8 cycles before. The stop
+* time only bounds a run in which ready never comes.
+stop when v(ready) > v(logic_half)
 tran 20n @TSTOP@ 0 100n uic
 
 * code once ready is high

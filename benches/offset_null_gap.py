@@ -1,13 +1,18 @@
 #!/usr/bin/env python3
 """Codes of the offset_null cases, and the largest gap between the whole circuit and the DC search.
 
-usage: offset_null_gap.py CASE...   (run in the folder of dc_CASE.log and tran_CASE.log)
+usage: offset_null_gap.py CASE...
+Run in the folder of dc_CASE.log and of each transient set's log, tran_CASE.log
+(clock at 1 MHz) and tran_fast_clock_CASE.log (1.25 MHz).
 """
 import math
 import re
 import sys
 
 LARGEST_CODE = 31
+
+# transient sets: log prefix, and the suffix of their figures
+TRANSIENTS = (("tran", ""), ("tran_fast_clock", "_fast_clock"))
 
 
 def read_log(path):
@@ -28,16 +33,22 @@ def read_log(path):
     return int(found["code"]), found.get("ready_us")
 
 
-def read_case(name):
-    dc, _ = read_log(f"dc_{name}.log")
-    tran, ready = read_log(f"tran_{name}.log")
+def read_transient(path):
+    """Final code of a transient log and its ready_us, which must be a number."""
+    code, ready = read_log(path)
     try:
         valid = ready is not None and math.isfinite(float(ready))
     except ValueError:
         valid = False
     if not valid:
-        raise ValueError(f"tran_{name}.log: ready_us {ready!r}")
-    return dc, tran, ready
+        raise ValueError(f"{path}: ready_us {ready!r}")
+    return code, ready
+
+
+def read_case(name):
+    """DC code of a case, and (code, ready_us) of each transient set in TRANSIENTS."""
+    dc, _ = read_log(f"dc_{name}.log")
+    return dc, [read_transient(f"{prefix}_{name}.log") for prefix, _ in TRANSIENTS]
 
 
 def largest_gap(cases):
@@ -55,11 +66,15 @@ def main(names):
     if problems:
         sys.exit("\n".join(problems))
 
-    for name, (dc, tran, ready) in cases.items():
+    for name, (dc, runs) in cases.items():
         print(f"code_dc_{name} = {dc}")
-        print(f"code_tran_{name} = {tran}")
-        print(f"ready_us_{name} = {ready}")
-    print(f"code_gap_steps = {largest_gap(cases.values())}")
+        for (_, suffix), (tran, ready) in zip(TRANSIENTS, runs):
+            print(f"code_tran{suffix}_{name} = {tran}")
+            print(f"ready_us{suffix}_{name} = {ready}")
+
+    for index, (_, suffix) in enumerate(TRANSIENTS):
+        gap = largest_gap((dc, *runs[index]) for dc, runs in cases.values())
+        print(f"code_gap{suffix}_steps = {gap}")
 
 
 if __name__ == "__main__":

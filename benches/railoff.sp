@@ -111,6 +111,10 @@ end
 let code_change = abs(code2 - code1)
 let vref2 = v(vref)[length(time) - 1]
 
+* VREF above its final value once the rail starts to rise again
+let rising = time ge (tfall + ramp + toff)
+let overshoot = 100*(vecmax(v(vref)*rising) - vref2)/vref2
+
 echo "ready1_us = $&ready1_us"
 echo "code1 = $&code1"
 echo "vref1_v = $&vref1"
@@ -126,6 +130,7 @@ if ready1_us < tfall*1e6
     echo "ready_delay_us = $&delay"
     echo "ready_high_down = $&high_count"
     echo "code_change_steps = $&code_change"
+    echo "overshoot_pct = $&overshoot"
   else
     echo "ready was not asserted after the second ramp, so no figure of this run is given"
   end

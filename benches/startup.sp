@@ -94,6 +94,7 @@ meas tran idd_avg avg i(vdd) from=$&tfrom to=$&tend
 
 let idd = -1e6*idd_avg
 let error = 100*(vfinal - v(nominal)[0])/v(nominal)[0]
+let overshoot = 100*(vecmax(v(vref)) - vfinal)/vfinal
 let startup = ready_us
 if settled_us > startup
   let startup = settled_us
@@ -129,6 +130,7 @@ if ready_seen > 0.5
   echo "slope_worst_mv_us = $&slope_worst"
   echo "vref_v = $&vfinal"
   echo "error_pct = $&error"
+  echo "overshoot_pct = $&overshoot"
   echo "idd_ua = $&idd"
   echo "startup_us = $&startup"
 else

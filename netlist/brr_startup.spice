@@ -34,14 +34,33 @@ xmn_ok bias_ok_h sense vss vss sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd
 xmn_ok_head bias_ok_h head vss vss sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * injector gate: fast on, slow off over a 2 pF cap
-* K Is takes 30 to 40 us to build up through the amplifier's 0.6 Mohm gate filter, so
-* once the replica conducts the injector fades out over about 40 us instead of being cut.
+* K Is takes some 30 us to build up through the amplifier's 0.6 Mohm gate filter, so
+* once the replica conducts the injector fades out over about 30 us instead of being cut.
+* VREF lags the fade by a few millivolts while x walks down to take the injector's
+* current off MX, and comes back when the fade ends. With 0.5u/200u the fade ended
+* 50 us after bias_ok, inside the first round, and a faster one (0.5u/100u) let MX
+* cut off at 3.3 V before K Is had built up, so the injector came back on.
 xmn_gate_on gate sense vss vss sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmp_gate_off gate sense vdd vdd sg13_hv_pmos w=0.5u l=200u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmp_gate_off gate sense vdd vdd sg13_hv_pmos w=0.5u l=140u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xc_gate gate vss cap_cmim w=36u l=36u
 
-* injector, 1u/4u, about 8 uA at 2.97 V with vref near 2.3 V
-xmp_inj vref gate vdd vdd sg13_hv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* injector, 1u/4u over 54 kohm of rhigh, 5 to 12 uA with vref near 2.2 V
+* Without the source resistor the injector gave 14 uA at 3.3 V and pushed vref up with
+* the rail faster than the amplifier could lift x, so VREF ran 16% past its final value.
+xr_inj_0 vdd inj_r vss rhigh w=1u l=20u b=0
+xr_inj_1 inj_r inj_s vss rhigh w=1u l=20u b=0
+xmp_inj vref gate inj_s vdd sg13_hv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* x floor, 8u/1u follower from vdd
+* While sense is high the follower holds x where the replica, and so MX, carries what
+* pulls sense up. The amplifier drives x to 0.3 V while vref is below its target, and
+* from there x took 5 to 8 us to reach the point where MX conducts.
+xmn_floor vdd sense x vss sg13_hv_nmos w=8u l=1u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+
+* hysteresis, 0.5u/100u, about 0.4 uA into sense while bias_ok_h is low
+* It raises the floor to about 0.5 uA in MX before the hand-over, and leaves only the
+* bleeder, so about 0.1 Is, to hold bias_ok_h once it has risen.
+xmp_hyst sense bias_ok_h vdd vdd sg13_hv_pmos w=0.5u l=100u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * estimated wire loads
 cw_sense sense vss 10f
