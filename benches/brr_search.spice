@@ -6,6 +6,9 @@
 * search_index maps an entry back to its point of the sweep.
 .control
 dc v.xdrive.vstep 0 63 1
+* A sweep that fails on its first point leaves empty vectors, and then the
+* length below does not overwrite the zero.
+let search_steps = 0
 let search_steps = length(v(vref))
 if search_steps < 64
   echo "Error: the offset search sweep stopped after $&search_steps of 64 points"

@@ -23,12 +23,14 @@ Rtrim3 trim3_s trim3 1k
 Rtrim4 trim4_s trim4 1k
 Rtrim5 trim5_s trim5 1k
 
-* both holds tracking, comparator in reset
-* Left open the hold nodes float and the operating point does not converge.
-Bta_h ta_h_s vss v = v(vdd)
-Bta_hb ta_hb_s vss v = 0
-Btb_h tb_h_s vss v = v(vdd)
-Btb_hb tb_hb_s vss v = 0
+* holds, comparator in reset
+* Vtrack at 1 keeps both holds tracking, as in the search. At 0 both holds are
+* open, as brr_cal leaves them after ready (see the keepers in brr_dc_reference.spice).
+Vtrack track vss 1
+Bta_h ta_h_s vss v = v(vdd)*v(track)
+Bta_hb ta_hb_s vss v = v(vdd)*(1 - v(track))
+Btb_h tb_h_s vss v = v(vdd)*v(track)
+Btb_hb tb_hb_s vss v = v(vdd)*(1 - v(track))
 Bst_h st_h_s vss v = 0
 Bst_hb st_hb_s vss v = v(vdd)
 Rta_h ta_h_s track_a_h 1k

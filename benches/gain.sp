@@ -1,11 +1,25 @@
-broadrailref gain: current amplifier gain K at the operating point
+broadrailref gain: current amplifier gain K at the operating point after calibration
 
 .include benches/brr_dc_reference.spice
 
 Vdd vdd 0 {vdd}
 
+.include benches/brr_search.spice
+
 .control
+if search_steps < 64
+  quit 1
+end
+
+* after ready: final code, both holds open
+alter v.xdrive.vtrack dc = 0
 op
+let points = 0
+let points = length(v(vref))
+if points ne 1
+  echo "Error: no operating point after ready"
+  quit 1
+end
 
 * sense current into the amplifier
 let is = @n.xtop.xamp.xmn_in_0.nsg13_hv_nmos[ids] + @n.xtop.xamp.xmn_in_1.nsg13_hv_nmos[ids]
@@ -19,6 +33,12 @@ let bias_ok_h = v(bias_ok_h)
 if injector > 0.05*is
   echo "operating point with the injector on, continued by a 150 us transient"
   tran 0.5u 150u
+  let points = 0
+  let points = length(time)
+  if points < 2
+    echo "Error: the transient from the operating point failed"
+    quit 1
+  end
   let is = @n.xtop.xamp.xmn_in_0.nsg13_hv_nmos[ids] + @n.xtop.xamp.xmn_in_1.nsg13_hv_nmos[ids]
   let bias_ok_h = v(bias_ok_h)[length(time) - 1]
 end
@@ -50,6 +70,7 @@ let iout = iout + @n.xtop.xamp.xmp_out_19.nsg13_hv_pmos[ids]
 let k_gain = iout/is
 let is_ua = 1e6*is
 let injector_over_is = @n.xtop.xstartup.xmp_inj.nsg13_hv_pmos[ids]/is
+echo "code = $code"
 echo "is_ua = $&is_ua"
 echo "k_gain = $&k_gain"
 echo "injector_over_is = $&injector_over_is"

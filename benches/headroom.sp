@@ -1,4 +1,4 @@
-broadrailref headroom: bipolar VCE at the calibrated operating point
+broadrailref headroom: bipolar VCE at the operating point after calibration
 
 .include benches/brr_dc_reference.spice
 
@@ -7,14 +7,27 @@ Vdd vdd 0 {vdd}
 .include benches/brr_search.spice
 
 .control
-* collector-emitter voltage of each bipolar group at the final code
-let at = index_final
+if search_steps < 64
+  quit 1
+end
+
+* after ready: final code, both holds open
+alter v.xdrive.vtrack dc = 0
+op
+let points = 0
+let points = length(v(vref))
+if points ne 1
+  echo "Error: no operating point after ready"
+  quit 1
+end
+
+* collector-emitter voltage of each bipolar group
 let vce = vector(5)
-let vce[0] = v(xtop.x)[at] - v(xtop.xcore.tail)[at]
-let vce[1] = v(xtop.lg)[at] - v(xtop.xcore.tail)[at]
-let vce[2] = v(xtop.xcore.tail)[at]
-let vce[3] = v(xtop.xcore.n4)[at]
-let vce[4] = v(vref)[at] - v(xtop.xcore.e5)[at]
+let vce[0] = v(xtop.x) - v(xtop.xcore.tail)
+let vce[1] = v(xtop.lg) - v(xtop.xcore.tail)
+let vce[2] = v(xtop.xcore.tail)
+let vce[3] = v(xtop.xcore.n4)
+let vce[4] = v(vref) - v(xtop.xcore.e5)
 let vce_max = vecmax(vce)
 let vce_q1 = vce[0]
 let vce_q2 = vce[1]

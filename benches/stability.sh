@@ -19,6 +19,7 @@ fi
 
 cat "$SIGNOFF_NETLIST" "$root/benches/brr_search_drive.spice" "$root/benches/brr_nodeset.spice" >> open.spice
 [ "$SIGNOFF_HEADER" -ef header.spice ] || cp "$SIGNOFF_HEADER" header.spice
+cp "$root/benches/brr_search.spice" search.spice
 cp "$root/benches/stability.sp" loop.sp
 
 ngspice -b loop.sp > loop.log 2>&1 || { cat loop.log >&2; exit 1; }

@@ -7,9 +7,21 @@ Vdd vdd 0 {vdd}
 .include benches/brr_search.spice
 
 .control
-* temperature sweep at the calibrated code
+if search_steps < 64
+  quit 1
+end
+
+* after ready: final code, both holds open
+alter v.xdrive.vtrack dc = 0
 dc temp 0 110 5
+let points = 0
+let points = length(v(vref))
+if points ne 23
+  echo "Error: the temperature sweep after ready gave $&points of 23 points"
+  quit 1
+end
 wrdata tempco.txt v(vref)
+
 let vmax = vecmax(v(vref))
 let vmin = vecmin(v(vref))
 let vmean = mean(v(vref))
