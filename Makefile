@@ -119,11 +119,12 @@ $(CORE_GDS): layout/brr_core.tcl scripts/add_extblock.py
 	grep -q "^brr_core bbox" $(CORE_DIR)/draw.log
 	$(PYTHON_EXE) scripts/add_extblock.py $(CORE_DIR)/brr_core_magic.gds $@
 
-# KLayout's deck gates; Magic's counts are printed for review
-$(CORE_DIR)/drc.ok: $(CORE_GDS) scripts/core_magic_drc.tcl
-	rm -f $@
-	$(MAGIC) scripts/core_magic_drc.tcl > $(CORE_DIR)/magic_drc.log 2>&1
-	sed -n '/^magic_drc_errors/,$$p' $(CORE_DIR)/magic_drc.log
+# Magic's errors are counted by place, and only those in the core's own drawing fail
+# here. Inside the kit cells the KLayout deck, which gates, passes them.
+$(CORE_DIR)/drc.ok: $(CORE_GDS) scripts/core_magic_drc.tcl scripts/magic_drc_places.py
+	rm -f $@ $(CORE_DIR)/magic_drc.txt
+	CORE_DIR=$(CORE_DIR) $(MAGIC) scripts/core_magic_drc.tcl > $(CORE_DIR)/magic_drc.log 2>&1 || (tail -20 $(CORE_DIR)/magic_drc.log; exit 1)
+	$(PYTHON_EXE) scripts/magic_drc_places.py --gate-own --own-list $(CORE_DIR)/magic_drc_own.txt $(CORE_DIR)/magic_drc.txt
 	rm -rf $(CORE_DIR)/drc
 	python3 $(KIT)/klayout/tech/drc/run_drc.py --path=$(CORE_GDS) --topcell=brr_core \
 		--run_dir=$(CORE_DIR)/drc --mp=1 --no_density > $(CORE_DIR)/klayout_drc.log 2>&1 || true
@@ -166,3 +167,4 @@ test-scripts: rtl
 	python3 tests/blocks/test_spread_budget.py
 	python3 tests/offset_null/test_offset_null_gap.py
 	python3 tests/layout/test_lvs_mend.py
+	python3 tests/layout/test_magic_drc_places.py
