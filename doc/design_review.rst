@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading and arithmetic on the kit's model cards.
 Each finding below names the case that fails, its severity, what the design does about it,
 and the test or run that covers it. A second reading of the plan added findings 11 to 13, and a review
-of the first circuit, read from its netlists, benches and waveforms, added findings 14 to 18.
+of the first circuit, read from its netlists, benches and waveforms, added findings 14 to 18. Findings 19
+to 23 concern the second phase of the plan and are entered with the work they cover. A review of the
+built specification on the extracted core added findings 24 to 28.
 
 .. list-table::
    :header-rows: 1
@@ -130,6 +132,52 @@ of the first circuit, read from its netlists, benches and waveforms, added findi
      - minor
      - Every deck includes kit files through $PDK_ROOT, and CI stops when PDK_ROOT is not set.
      - a search of the project for absolute paths before each landing
+   * - 24
+     - VREF ran past its final value while the start-up handed over, by 15.9% at typical (2.73 V at 11 us),
+       6.4 to 9.0% at 2.97 V, and by 23% when the rail came back from 20 us at 2.0 V.
+     - major
+     - The amplifier drove x down to 0.3 V while VREF was low, and the injector pushed VREF up with the
+       rail. x now has a floor just under the point where MX conducts, raised by 0.4 uA of hysteresis on
+       the sense node until bias_ok_h rises, and the injector has 54 kohm of rhigh in its source
+       (doc/notes/startup-overshoot-handover.md).
+     - rows overshoot and overshoot_low_rail (startup bench, every corner, 0 and 110 C at 2.97 V) and
+       railoff_overshoot (second ramp of the railoff bench), at most 5%; the top_ramp block bench for the
+       dip to 2.0 V, which is not a row
+   * - 25
+     - With a 1.25 MHz clock the first round read +4.43 mV against -0.63 mV from the DC search, a planted
+       offset with DC code 13 ended at 16, and at 110 C VREF still moved 0.7 to 1.3 mV/us when a hold opened.
+     - major
+     - The first round was taken while VREF still came back from the overshoot and followed the
+       injector's fade. With the start-up of finding 24 and a fade that ends about 30 us after bias_ok,
+       VREF is within a few millivolts of its value by the end of the wait
+       (doc/notes/cal-fast-clock-margin.md). The wait and the tracks are unchanged.
+     - row offset_null_fast_clock (five planted offsets at 1.25 MHz, one of them 4 codes from mid-scale,
+       where the failure shows); the slope figures of the startup bench
+   * - 26
+     - The DC and AC rows were judged with both holds tracking, 4.4 pF more on vref than after ready.
+     - minor
+     - The stability, psrr, line, tempco, headroom and gain benches run the offset search and take their
+       figures with both holds open, swap low and the final code, with 10 Gohm keepers on the open nodes
+       so that the operating point converges at every corner (doc/notes/bench-after-ready-state.md).
+     - rows stability_local, stability_global, psrr_10hz, psrr_1mhz, line_regulation, tempco, npn_vce
+       and current_amp_gain; psrr_worst_db printed by the psrr bench
+   * - 27
+     - Magic's full rules reported 1711 errors, counted nowhere by place, while the README and datasheet
+       named only the kit's deck.
+     - minor
+     - `make layout` sorts every Magic error by place. All of them lie inside the kit's npn13G2 cell and
+       the MIM generator's cell and are errors of those cells alone, which the kit's deck exempts, and the
+       core's own drawing has none. The step fails on any error in the own drawing
+       (doc/notes/layout-magic-drc-by-place.md).
+     - make layout; tests/layout/test_magic_drc_places.py
+   * - 28
+     - An offset beyond the DAC's range ends at code 0 or 31 with ready raised as usual and nothing to
+       show it.
+     - minor
+     - Stated in the datasheet. A status output of brr_cal at the end codes comes with the next change to
+       the controller.
+     - the calbench cases past both ends of the range (past_top, past_bottom, far_past_top and
+       far_past_bottom in tests/cases/calbench.txt), which end at 31 and 0
 
 Changes to the plan
 -------------------
