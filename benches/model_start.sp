@@ -16,10 +16,11 @@ Xtop vdd 0 vdd_logic vref trim0 trim1 trim2 trim3 trim4 trim5 swap track_a track
 
 .control
 save v(vref) v(vdd_logic) v(bias_ok)
-tran 20n 30u 0 200n uic
+tran 20n 60u 0 200n uic
 
-* VREF still rings after the hand-over, so the crossings are taken against its
-* value at 30 us, which is within 1% of the end.
+* bias_ok rises up to 33 us into the ramp at slow and 110 C. VREF follows the
+* injector's fade for about 30 us after that, so the crossings are taken against its
+* value at 60 us, which is within 0.3% of the end.
 let vfinal = v(vref)[length(v(vref)) - 1]
 let level_10 = 0.1*vfinal
 let level_90 = 0.9*vfinal
