@@ -64,7 +64,7 @@ Vsettle settle 0 {settle_pct}
 
 .control
 save vref ready bias_ok dac0 dac1 dac2 dac3 dac4 i(vdd) nominal settle vdd_logic swap track_a track_b strobe decision xtop.xref.xcmp.ha xtop.xref.xcmp.hb xtop.xref.x
-tran 20n 250u 0 100n uic
+tran 20n 235u 0 100n uic
 
 * waveforms for scripts/plot_startup.py
 wrdata waves.txt v(vref) v(xtop.xref.xcmp.ha) v(xtop.xref.xcmp.hb) v(swap) v(track_a) v(track_b) v(strobe) v(decision) v(bias_ok) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(xtop.xref.x)

@@ -138,7 +138,7 @@ built specification on the extracted core added findings 24 to 28.
      - major
      - The amplifier drove x down to 0.3 V while VREF was low, and the injector pushed VREF up with the
        rail. x now has a floor just under the point where MX conducts, raised by 0.4 uA of hysteresis on
-       the sense node until bias_ok_h rises, and the injector has 54 kohm of rhigh in its source
+       the sense node until bias_ok_h rises, and the injector has 54 kohm of rppd in its source
        (doc/notes/startup-overshoot-handover.md).
      - rows overshoot and overshoot_low_rail (startup bench, every corner, 0 and 110 C at 2.97 V) and
        railoff_overshoot (second ramp of the railoff bench), at most 5%; the top_ramp block bench for the

@@ -44,11 +44,11 @@ xmn_gate_on gate sense vss vss sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd
 xmp_gate_off gate sense vdd vdd sg13_hv_pmos w=0.5u l=140u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xc_gate gate vss cap_cmim w=36u l=36u
 
-* injector, 1u/4u over 54 kohm of rhigh, 5 to 12 uA with vref near 2.2 V
+* injector, 1u/4u over 54 kohm of rppd, 5 to 12 uA with vref near 2.2 V
 * Without the source resistor the injector gave 14 uA at 3.3 V and pushed vref up with
 * the rail faster than the amplifier could lift x, so VREF ran 16% past its final value.
-xr_inj_0 vdd inj_r vss rhigh w=1u l=20u b=0
-xr_inj_1 inj_r inj_s vss rhigh w=1u l=20u b=0
+* rhigh in its place made the DC search of bench mc half again as long.
+xr_inj vdd inj_s vss rppd w=0.5u l=108u b=0
 xmp_inj vref gate inj_s vdd sg13_hv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * x floor, 8u/1u follower from vdd

@@ -19,7 +19,7 @@ brr_startup now limits both.
 
 - A follower from vdd with its gate on sense (8u/1u) holds x at a floor while sense is high. The floor sits where the replica, and so MX, carries the current that pulls sense up, so it follows MX's threshold over process and temperature, and it lets go as soon as MX conducts more than that.
 - A 0.5u/100u PMOS adds about 0.4 uA to the pull-up of sense while bias_ok_h is low. It raises the floor to about 0.5 uA in MX during the start-up and leaves only the bleeder to hold bias_ok_h once it is high, so bias_ok_h still falls only when MX drops to about 0.1 Is.
-- The injector has 54 kohm of rhigh in its source, so it gives 5 to 12 uA with VREF near 2.2 V over the rail range.
+- The injector has 54 kohm of rppd in its source, so it gives 5 to 12 uA with VREF near 2.2 V over the rail range. The same value in rhigh gave the same start-up, but the DC search of bench mc took 40 to 50% longer with it.
 
 The injector's gate now fades over about 30 us (0.5u/140u pull-up) instead of 50 us; the reason is in doc/notes/cal-fast-clock-margin.md.
 
