@@ -13,8 +13,9 @@ for deck in fit cmp start; do
 done
 
 # block runs
+# stdout line-buffered, so that a note on stderr cannot land inside a printed line
 for deck in fit cmp start; do
-    ngspice -b "$deck.sp" > "$deck.log" 2>&1 || { echo "model: ngspice failed on $deck.sp, see $deck.log" >&2; exit 1; }
+    stdbuf -oL ngspice -b "$deck.sp" > "$deck.log" 2>&1 || { echo "model: ngspice failed on $deck.sp, see $deck.log" >&2; exit 1; }
 done
 
 python3 "$root/benches/model_fit.py" --root "$root" fit.log cmp.log start.log

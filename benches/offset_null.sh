@@ -66,7 +66,7 @@ done
 
 # four simulations at a time
 for deck in $decks; do echo "$deck"; done | xargs -n 1 -P 4 sh -c \
-    'ngspice -b "$1.sp" > "$1.log" 2>&1 || { echo "offset_null: ngspice failed on $1.sp" >&2; exit 1; }' \
+    'stdbuf -oL ngspice -b "$1.sp" > "$1.log" 2>&1 || { echo "offset_null: ngspice failed on $1.sp" >&2; exit 1; }' \
     deck || exit 1
 
 python3 "$root/benches/offset_null_gap.py" $names

@@ -22,7 +22,7 @@ cat "$SIGNOFF_NETLIST" "$root/benches/brr_search_drive.spice" "$root/benches/brr
 cp "$root/benches/brr_search.spice" search.spice
 cp "$root/benches/stability.sp" loop.sp
 
-ngspice -b loop.sp > loop.log 2>&1 || { cat loop.log >&2; exit 1; }
+stdbuf -oL ngspice -b loop.sp > loop.log 2>&1 || { cat loop.log >&2; exit 1; }
 grep ' = ' loop.log | grep -v '^Doing\|^No\.' || true
 grep -q '^phase_margin_deg = [-0-9]' loop.log
 grep -q '^global_gain_db = [-0-9]' loop.log
