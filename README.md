@@ -27,28 +27,28 @@ with Q5 as a VBE multiplier, which puts the zero-TC point near 2.4 V. At power-u
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of commit aac960b (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/broadrailref.toml), with brr_core from its extracted layout and the other blocks on their schematics. The model rows compare the real-number model with those transistors, and the logic and flow rows come from Icarus and OpenROAD. The limits are the specification's, held in signoff/broadrailref.limits.toml. current_amp_gain, swap_residual, offset_null and the railoff rows are the design's own, in signoff/broadrailref.toml, and core_vref is in signoff/core.toml. Where a row is taken at two temperatures, the worst value is given. doc/datasheet.md has each row's conditions and margin, the model's agreement seed by seed, what the calibration removes, the output noise and the plots.
+Every figure below was printed by the clean-clone CI run of commit e00d459 (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/broadrailref.toml), with brr_core from its extracted layout and the other blocks on their schematics. The model rows compare the real-number model with those transistors, and the logic and flow rows come from Icarus and OpenROAD. The limits are the specification's, held in signoff/broadrailref.limits.toml. current_amp_gain, swap_residual, offset_null, offset_null_fast_clock, the overshoot rows and the railoff rows are the design's own, in signoff/broadrailref.toml, and core_vref is in signoff/core.toml. Where a row is taken at two temperatures, the worst value is given. doc/datasheet.md has each row's conditions and margin, the model's agreement seed by seed, what the calibration removes, the output noise and the plots.
 
 | row | limit | typical | slow | fast |
 |---|---|---|---|---|
 | main_typical, VREF after ready (V) | 2.3 to 2.6 | 2.3572 | | |
 | main_corners, VREF after ready against nominal (%) | within 1.45 | +0.001 | +0.529 | -0.603 |
-| startup, 10 us ramp to 2.97 V, 0 and 110 C (us) | at most 200 | 182.3 | 184.4 | 180.3 |
+| startup, 10 us ramp to 2.97 V, 0 and 110 C (us) | at most 200 | 190.3 | 193.4 | 187.4 |
 | supply_current after ready (uA) | at most 40 | 16.48 | | |
 | nominal, VREF after the DC search against 2.3572 V (%) | within 0.05 | +0.001 | | |
-| mismatch_yield, 40 seeds at 2.97 V, share within 1.45% | at least 0.95 | | 1.000 at 0 C, 0.975 at 110 C | |
-| error_3sigma, same seeds, stretch (%) | within 0.6 | | 1.95 at 110 C, missed | |
+| mismatch_yield, 40 seeds at 2.97 V, share within 1.45% | at least 0.95 | | 1.000 at 0 C and at 110 C | |
+| error_3sigma, same seeds, stretch (%) | within 0.6 | | 1.65 at 110 C, missed | |
 | tempco, box, 0 to 110 C at 3.3 V (ppm/C) | at most 60 | 14.8 | 13.0 | 27.2 |
-| psrr_10hz at 2.97 V (dB) | at least 60 | 67.0 | 67.5 | 64.3 |
-| psrr_10hz_stretch (dB) | at least 72 | 67.0 | 67.5 | 64.3, missed |
-| psrr_1mhz (dB) | at least 25 | 54.4 | 57.8 | 51.8 |
+| psrr_10hz at 2.97 V (dB) | at least 60 | 66.9 | 67.5 | 64.2 |
+| psrr_10hz_stretch (dB) | at least 72 | 66.9 | 67.5 | 64.2, missed |
+| psrr_1mhz (dB) | at least 25 | 48.5 | 52.6 | 46.6 |
 | line_regulation, 2.97 to 3.63 V (mV) | at most 2 | 0.19 | 0.17 | 0.28 |
 | npn_vce, largest VCE (V) | at most 1.5 | 1.00 | 1.06 | 0.90 |
-| stability_local, phase margin (deg) | at least 45 | 61.3 | 63.7 | 58.9 |
-| stability_global, peak loop gain (dB) | at most -6 | -10.2 | -9.4 | -10.8 |
+| stability_local, phase margin (deg) | at least 45 | 68.7 | 72.6 | 65.0 |
+| stability_global, peak loop gain (dB) | at most -6 | -10.7 | -10.0 | -11.2 |
 | slow_ramp_start, 1 ms ramp to 2.97 V, 0 and 110 C (%) | within 1.45 | -0.13 | +0.64 | -0.62 |
 | model_code, 8 seeds a corner (steps) | at most 1 | 1 | 0 | 0 |
-| model_vref, 8 seeds a corner (mV) | at most 3 | 0.040 | 0.036 | 0.056 |
+| model_vref, 8 seeds a corner (mV) | at most 3 | 0.016 | 0.015 | 0.021 |
 | logic_bench, failed cases | 0 | 0 | | |
 | logic_cases | at least 40 | 61 | | |
 | reset_test, unknown outputs after reset | 0 | 0 | | |
@@ -56,20 +56,24 @@ Every figure below was printed by the clean-clone CI run of commit aac960b (`bas
 | flow_hold_slack, slow and fast, 5% derate (ns) | at least 0 | 0.125 | | |
 | flow_route_violations | 0 | 0 | | |
 | current_amp_gain, K | 5 to 6 | 5.78 | 5.77 | 5.79 |
-| swap_residual, sigma of VREF_A - VREF_B after calibration, 40 seeds (mV) | at most 1.68 | | 0.35 at 0 C, 0.44 at 110 C | |
-| offset_null, planted offsets, transient against DC code (steps) | at most 1 | 1 | | |
-| railoff_ready_delay, VREF out of band to ready low (us) | at most 5 | 2.77 | 2.58 | 2.24 |
+| swap_residual, sigma of VREF_A - VREF_B after calibration, 40 seeds (mV) | at most 1.68 | | 0.36 at 0 C, 0.40 at 110 C | |
+| offset_null, five planted offsets, transient against DC code (steps) | at most 1 | 1 | | |
+| offset_null_fast_clock, the same with a 1.25 MHz clock (steps) | at most 1 | 1 | | |
+| overshoot, VREF over its final value, 10 us ramp to the corner's rail (%) | at most 5 | 1.20 | 2.68 | 3.06 |
+| overshoot_low_rail, the same to 2.97 V, 0 and 110 C (%) | at most 5 | 3.53 | 3.67 | 3.42 |
+| railoff_overshoot, the same on the second ramp of the railoff bench (%) | at most 5 | 2.10 | 2.68 | 3.23 |
+| railoff_ready_delay, VREF out of band to ready low (us) | at most 5 | 2.77 | 2.57 | 2.23 |
 | railoff_ready_low, samples with ready high while the rail is down | 0 | 0 | 0 | 0 |
 | railoff_code, second calibration against the first (steps) | at most 1 | 0 | 0 | 0 |
 | core_vref, VREF at the operating point, signoff/core.toml (V) | 2.3 to 2.6 | 2.3566 | 2.3691 | 2.3423 |
 
-Both configurations ended SIGNOFF PASS: signoff/core.toml with zero DRC errors and an LVS match, and signoff/broadrailref.toml with every row met and all three of its planted faults caught. signoff/pending is empty. The two stretch rows, error_3sigma and psrr_10hz_stretch, are missed and printed, and gate nothing (doc/datasheet.md says why). The CI run took 23 min 19 s on 8 cores and 119.6 CPU-minutes (118 min 21 s user, 1 min 17 s sys), with other simulations sharing the cores for part of it.
+Both configurations ended SIGNOFF PASS: signoff/core.toml with zero DRC errors and an LVS match, and signoff/broadrailref.toml with every row met and all three of its planted faults caught. signoff/pending is empty. The two stretch rows, error_3sigma and psrr_10hz_stretch, are missed and printed, and gate nothing (doc/datasheet.md says why). The 40 seeds of mismatch_yield draw differently from earlier runs, because the start-up now holds more devices ahead of the core in the netlist and ngspice draws mismatch in netlist order. This draw has every seed within the band at both temperatures (worst +1.14% at 110 C), where the earlier one had 39 of 40 at 110 C. The CI run took 30 min 30 s on 8 cores and 164.0 CPU-minutes (162 min 18 s user, 1 min 44 s sys), over the project's budget of 25 minutes and 150 CPU-minutes. Against the CI run of 7691a6d (121 CPU-minutes), offset_null grew from 9 to 22 CPU-minutes with its five cases at two clocks, and mc from 19 to 25, the start-up transients and the model by a few minutes each.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
-| start-up | netlist/brr_startup.spice | bleeder, injector into vref, replica of MX that ends injection and drives bias_ok |
+| start-up | netlist/brr_startup.spice | bleeder, injector into vref, replica of MX that ends injection and drives bias_ok, a floor on x while starting |
 | current amplifier | netlist/brr_current_amp.spice | NMOS sense mirror and long PMOS output mirror into vref |
 | core | netlist/brr_core.spice | Q1 to Q5, load pair with swap switches, MX with its source diode, Miller cap, R1, R2, Rlow, Rtrim with its switches |
 | offset DAC | netlist/brr_offset_dac.spice | five binary PMOS fingers on the load gate, each steered to load A or B |
@@ -82,7 +86,7 @@ Both configurations ended SIGNOFF PASS: signoff/core.toml with zero DRC errors a
 
 The bipolar instance lists in brr_core.spice are written by scripts/gen_core_arrays.py. Every npn13G2 is its own instance, because the kit draws its mismatch once per instance.
 
-brr_core is drawn by layout/brr_core.tcl in Magic from the kit's device generators and the kit's npn13G2 cell. Q1 and Q2 form a 3x3 common centroid of 64-instance cells with Q2 in the centre, inside a ring of dummies. The load pair is interdigitated with MP6 between end dummies, and the resistors are 1u/20u rppd unit strips with dummy strips at the ends of each array. The core measures about 266 x 257 um (68,524 um2 as signoff measures it), passes the kit's KLayout DRC deck with no error and matches its schematic in netgen LVS (`make layout lvs pex` in the CI run of commit aac960b). The plot in doc/plots/core_layout.png is drawn by `make plots-layout`.
+brr_core is drawn by layout/brr_core.tcl in Magic from the kit's device generators and the kit's npn13G2 cell. Q1 and Q2 form a 3x3 common centroid of 64-instance cells with Q2 in the centre, inside a ring of dummies. The load pair is interdigitated with MP6 between end dummies, and the resistors are 1u/20u rppd unit strips with dummy strips at the ends of each array. The core measures about 266 x 257 um (68,524 um2 as signoff measures it), passes the kit's KLayout DRC deck with no error and matches its schematic in netgen LVS (`make layout lvs pex` in the CI run of commit e00d459). The plot in doc/plots/core_layout.png is drawn by `make plots-layout`. Magic's full DRC rules report 1715 error boxes on the core, every one inside the kit's npn13G2 cells (928 CntB.h1, 779 LU.d) or the MIM generator's cell (4 Slt.c, 4 MIM.e), and each is an error of that cell checked alone. The kit's KLayout deck, which is the sign-off check, exempts the npn's ring and ContBar and the MIM plate from these rules, so Magic's kit-cell errors gate nothing. The core's own drawing has no Magic error, and `make layout` fails on any (doc/notes/layout-magic-drc-by-place.md).
 
 ## Ports
 
@@ -99,11 +103,11 @@ brr_core is drawn by layout/brr_core.tcl in Magic from the kit's device generato
 
 ## Calibration
 
-brr_cal leaves reset with ready low, swap low, both holds tracking and the DAC at 16. Once bias_ok has passed its two-flop synchroniser, the controller waits 40 cycles of the 1 MHz clock, so that any overshoot of the reference after the start-up hands over has died down. Each of the five rounds then tracks VREF with load A as the diode for 9 cycles, opens hold A, swaps, tracks with load B for 9 cycles, opens hold B and strobes the comparator. The bit is decided on the second edge after the strobe, and a round takes 22 cycles. After the LSB the final code is held for 8 cycles before ready rises, 158 cycles after bias_ok is synchronised, 172.4 us after the start of a 10 us ramp to 3.3 V at typical and 27 C (doc/plots/startup_typical.png). A fall of bias_ok at any time returns the controller to its wait with ready low.
+brr_cal leaves reset with ready low, swap low, both holds tracking and the DAC at 16. Once bias_ok has passed its two-flop synchroniser, the controller waits 40 cycles of the 1 MHz clock, so that VREF has come back from the hand-over and from the fade of the start-up's injector. Each of the five rounds then tracks VREF with load A as the diode for 9 cycles, opens hold A, swaps, tracks with load B for 9 cycles, opens hold B and strobes the comparator. The bit is decided on the second edge after the strobe, and a round takes 22 cycles. After the LSB the final code is held for 8 cycles before ready rises, 158 cycles after bias_ok is synchronised, 176.4 us after the start of a 10 us ramp to 3.3 V at typical and 27 C. A fall of bias_ok at any time returns the controller to its wait with ready low.
 
 One DAC code moves 0.065% of Is from one load to the other, a step of 1.24 mV in VREF_A - VREF_B at typical, which is 0.36 sigma of the load pair. The 31 codes span 11 sigma of the pair each way.
 
-The whole-circuit search lands within one step of the DC search. With load offsets planted in copies of the core (offset_null) three cases end on the DC code and one a code below. Every start-up run ends at 15 but the one at typical and 0 C, which ends at 16. The DC search gives 15 there, as at 27 C, with its null half-way between 15 and 16 (VREF_A - VREF_B is +0.60 mV at 15 and -0.60 mV at 16), so an error of half a step moves the transient's code. It took the removal of a swap-bus coupling in the drawn core and a faster local loop (doc/notes/cal-offset-null-gap.md). The comparator stores the offset of its preamplifier while both holds track position A, which brings its offset sigma from 0.68 to 0.049 mV (cmp_offset, 40 seeds), and its budget of offset, noise, kickback and settling closes at 0.21 mV against a quarter step of 0.31 mV at typical, and at 0.21 against 0.35 mV at fast (doc/block_results.md, doc/notes/cmp-offset-autozero.md).
+The whole-circuit search lands within one step of the DC search. With load offsets planted in copies of the core (offset_null) four of the five cases end on the DC code and one a code below, with the controller's clock at 1 MHz and at 1.25 MHz. One of them sits 4 codes from mid-scale, where a first round taken before VREF has settled gets the MSB wrong (doc/notes/cal-fast-clock-margin.md). Every start-up run ends at 15 but the one at slow, 2.97 V and 110 C, which ends at 16. The DC search gives 15 there, with its null half-way between 15 and 16 (VREF_A - VREF_B is +0.73 mV at 15 and -0.73 mV at 16), so an error of half a step moves the transient's code. It took the removal of a swap-bus coupling in the drawn core and a faster local loop (doc/notes/cal-offset-null-gap.md). The comparator stores the offset of its preamplifier while both holds track position A, which brings its offset sigma from 0.68 to 0.049 mV (cmp_offset, 40 seeds), and its budget of offset, noise, kickback and settling closes at 0.21 mV against a quarter step of 0.31 mV at typical, and at 0.21 against 0.35 mV at fast (doc/block_results.md, doc/notes/cmp-offset-autozero.md).
 
 ## Use
 
@@ -124,7 +128,7 @@ Other targets while designing:
 | `make mc SEEDS=40 VDD=2.97` | the DC offset search at the slow corner for each seed, with VREF before and after |
 | `make psrr CORNER=fast` | rejection from 1 Hz to 10 MHz into 10 pF |
 | `make tempco`, `line`, `headroom`, `stability`, `slowramp`, `gain`, `railoff`, `offset_null` | one bench at CORNER |
-| `make layout lvs pex` | the core's GDS, Magic and KLayout DRC, netgen LVS and C-only extraction into build/layout/; the extracted capacitors are written sorted, so one layout gives one netlist |
+| `make layout lvs pex` | the core's GDS, Magic's DRC counted by place and the kit's KLayout DRC, netgen LVS and C-only extraction into build/layout/; the extracted capacitors are written sorted, so one layout gives one netlist |
 | `make plots-layout`, `make check-rules` | the layout plot, and the LU.b and wide-metal spacing figures of the core |
 | `make plots JOBS=4` | every datasheet plot from its own runs, about 24 CPU-minutes, most of them in the 80 runs of mc |
 | `make noise CORNER=fast` | VREF's output noise from .noise, and one rppd strip against 4kTR |
@@ -133,7 +137,7 @@ Other targets while designing:
 
 ## Verification
 
-The benches in benches/ are plain ngspice decks or short scripts, judged by `signoff run` from signoff/broadrailref.toml, which includes the locked limits in signoff/broadrailref.limits.toml. The DC benches (mc, tempco, headroom, psrr, line, gain, stability, model and the core bench) instance brr_reference and drive its level-shifted calibration nets from benches/brr_search_drive.spice. The offset search (benches/brr_search.spice) is one DC sweep through every code in both load positions, each point starting from the last, and the successive approximation is read from that table. Only its first point solves afresh. The whole-circuit benches (startup, railoff, offset_null) run brr_top with brr_cal in d_cosim behind kit stdcell buffers on vdd_logic, and the controller's clock is a sine into its bridge (doc/notes/top-startup-clock-steps.md).
+The benches in benches/ are plain ngspice decks or short scripts, judged by `signoff run` from signoff/broadrailref.toml, which includes the locked limits in signoff/broadrailref.limits.toml. The DC benches (mc, tempco, headroom, psrr, line, gain, stability, model and the core bench) instance brr_reference and drive its level-shifted calibration nets from benches/brr_search_drive.spice. The offset search (benches/brr_search.spice) is one DC sweep through every code in both load positions, each point starting from the last, and the successive approximation is read from that table. Only its first point solves afresh. tempco, psrr, line, stability, headroom and gain then take their figures in the state that brr_cal leaves after ready, with the final code, swap low and both holds open (doc/notes/bench-after-ready-state.md). The whole-circuit benches (startup, railoff, offset_null) run brr_top with brr_cal in d_cosim behind kit stdcell buffers on vdd_logic, and the controller's clock is a sine into its bridge (doc/notes/top-startup-clock-steps.md).
 
 Bench model (benches/model.sh) fits rtl/brr_model.sv at the corner and seed of each run from three runs of the transistors: the reference's own offset search followed by a rail sweep at two more temperatures, brr_comparator alone in one round of brr_cal, and a 10 us ramp with the controls static. benches/model_fit.py turns them into the model's parameters, runs brr_cal with the fitted model through a ramp and the whole search in Icarus, and compares its code and its VREF at the transistors' code with the transistors' search. Bench calbench (tests/logic/calbench.sv, driven by tests/logic/calbench.py) runs brr_cal against the model through the 61 cases of tests/cases/calbench.txt and checks each against a code it computes from the model's equation. Bench flow (flow/run.sh) takes brr_cal through OpenROAD-flow-scripts on ihp-sg13g2 and times the routed block at the slow and the fast corner, one at a time, with a 5% derate.
 

@@ -28,6 +28,15 @@ Run on the three blocks alone, with trim code 32, swap low and no offset DAC att
 
 The settling is slower than with K = 7.43 (29 to 34 us), because K Is takes longer to build up behind the larger filter and the injector now fades over about 40 us. While the injector fades, MX's current falls from about 4 uA to its final value, and VREF stays a few mV off until it has.
 
+The start-up rows of this table (core_start, core_handover, core_ramp and core_railoff) were run before the start-up got its floor on x, its hysteresis on sense, the injector's source resistor and the 30 us fade, and have not been run again since. Block bench top_ramp runs the present start-up in the whole reference with the controls where brr_cal holds them before round 1 (extracted core):
+
+| figure | bench | typical | slow | fast |
+|---|---|---|---|---|
+| VREF over its final value, 10 us ramp to the corner's rail (%) | top_ramp | 1.3 | 2.7 | 3.1 |
+| bias_ok after the start of the ramp (us) | top_ramp | 16.2 | 27.4 | 14.7 |
+| VREF against its settled value 40 us after bias_ok (mV) | top_ramp | 1.2 | 6.5 | 0.2 |
+| VREF over its final value after 20 us at 2.0 V (%) | top_ramp | 5.8 | 3.5 | 9.2 |
+
 In the hand-over sweep (core_handover) the rail rises slowly from 0 V. The injector carries VREF up to about 2.45 V of rail and turns off once MX starts to conduct, and bias_ok_h rises only when the headroom detector sees vdd 0.3 V above vref, with MX at 0.58 Is or more. At no point are both the injector and MX off above 2.5 V. At slow, bias_ok_h follows the rail to 0.557 V while the rail is between 0.54 and 0.57 V, just above the down-shifter's trip at 0.54 V, because nothing drives sense at that rail.
 
 A rail that falls from 3.3 V to 0 V in 10 us trips the headroom detector as the rail comes within 0.3 V of vref, so bias_ok_h falls before or with VREF leaving its band (core_railoff, doc/notes/startup-rail-fall.md). When the rail rises again after 100 us at 0 V, bias_ok_h pulses high for about 3 us at typical and slow while the rail passes 0.9 to 2.0 V (doc/notes/startup-second-ramp-glitch.md).

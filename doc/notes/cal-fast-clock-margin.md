@@ -23,6 +23,6 @@ With the new start-up alone the whole-circuit start-up at slow and 0 C still sho
 
 ## Fix
 
-The start-up of doc/notes/startup-overshoot-handover.md, and a 0.5u/140u pull-up on the injector's gate, so the fade ends about 30 us after bias_ok. The wait and the tracks of brr_cal are unchanged. 40 us after bias_ok VREF is now within 0.05 to 5.9 mV of its settled value (top_ramp at the three corners, 2.97 V at 0 and 110 C and the corner's own rail, extracted core).
+The start-up of doc/notes/startup-overshoot-handover.md, and a 0.5u/140u pull-up on the injector's gate, so the fade ends about 30 us after bias_ok. The wait and the tracks of brr_cal are unchanged. 40 us after bias_ok VREF is now within 0.04 to 6.5 mV of its settled value (top_ramp at the three corners, 2.97 V at 0 and 110 C and the corner's own rail, extracted core).
 
 offset_null now runs a fifth case, b_near (lb x1.015), at both clocks, and prints code_gap_fast_clock_steps for row offset_null_fast_clock.

@@ -31,10 +31,10 @@ Block bench top_ramp (benches/blocks/top_ramp.sp: brr_top with the controls wher
 
 | corner, rail, temperature | overshoot before (%) | after (%) | bias_ok before (us) | after (us) | dip before (%) | after (%) |
 |---|---|---|---|---|---|---|
-| typical, 3.3 V, 27 C | 15.9 | 1.8 | 11.8 | 17.9 | 23.5 | 5.6 |
-| slow, 2.97 V, 0 C | 9.0 | 2.6 | 15.0 | 30.5 | 16.6 | 3.1 |
-| fast, 3.63 V, 110 C | 15.9 | 2.7 | 11.3 | 12.4 | 24.5 | 10.5 |
+| typical, 3.3 V, 27 C | 15.9 | 1.3 | 11.8 | 16.2 | 23.5 | 5.8 |
+| slow, 2.97 V, 0 C | 9.0 | 2.7 | 15.0 | 27.4 | 16.6 | 3.5 |
+| fast, 3.63 V, 110 C | 15.9 | 3.1 | 11.3 | 14.7 | 24.5 | 9.2 |
 
-The whole circuit gives the same picture. In `signoff sim` runs of the startup and railoff benches on this circuit, VREF goes at most 3.7% over (slow, 2.97 V, 110 C) from the ramp and 2.9% from the second ramp of the railoff bench, and ready comes at 193.3 us at the latest (slow, 2.97 V, 110 C), against 184.4 us before. bias_ok rises later because the hand-over now waits for VREF to reach its target with x already at the floor.
+The whole circuit gives the same picture. In the clean-clone CI run of commit e00d459, VREF goes at most 3.7% over from the ramp (slow, 2.97 V, 110 C, row overshoot_low_rail) and 3.2% from the second ramp of the railoff bench (fast), and the startup row comes to 193.4 us at the latest (slow, 2.97 V, 110 C), against 184.4 us before. bias_ok rises later because the hand-over now waits for VREF to reach its target with x already at the floor.
 
-The return from the dip is still up to 10.5% over at fast and 3.63 V. The injector comes back on during the dip while K Is is still partly there, and the rail's 2 us edge carries VREF up with it. No row judges the dip.
+The return from the dip is still up to 9.2% over at fast and 3.63 V. The injector comes back on during the dip while K Is is still partly there, and the rail's 2 us edge carries VREF up with it. No row judges the dip.
