@@ -17,7 +17,8 @@ if [ "$opened" -ne 2 ]; then
     exit 1
 fi
 
-cat "$SIGNOFF_NETLIST" "$root/benches/brr_search_drive.spice" "$root/benches/brr_nodeset.spice" >> open.spice
+cat "$SIGNOFF_NETLIST" "$root/benches/brr_search_drive.spice" "$root/benches/brr_nodeset.spice" \
+    "$root/benches/brr_hold_keepers.spice" >> open.spice
 [ "$SIGNOFF_HEADER" -ef header.spice ] || cp "$SIGNOFF_HEADER" header.spice
 cp "$root/benches/brr_search.spice" search.spice
 cp "$root/benches/stability.sp" loop.sp

@@ -18,13 +18,6 @@ Ilocal 0 chain dc 0 ac 0
 Vglobal isense_amp isense dc 0 ac 0
 Iglobal 0 isense_amp dc 0 ac 0
 
-* hold keepers, as in brr_dc_reference.spice
-Rkeep_a xtop.xcmp.ha vref 1e10
-Rkeep_b xtop.xcmp.hb vref 1e10
-Rkeep_l xtop.xcmp.hl vref 1e10
-Rkeep_p xtop.xcmp.gp xtop.xcmp.cm 1e10
-Rkeep_q xtop.xcmp.gq xtop.xcmp.cm 1e10
-
 .control
 set num_threads=1
 .endc
