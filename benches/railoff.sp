@@ -63,13 +63,28 @@ Xtop vdd 0 vdd_logic vref trim0 trim1 trim2 trim3 trim4 trim5 swap track_a track
 .csparam ramp = {ramp}
 .csparam band_pct = {band_pct}
 .csparam half = {vdd_logic/2}
+Vhalf logic_half 0 {vdd_logic/2}
 
 * same transient settings as benches/startup.sp
 .options klu xtrtol=7
 
 .control
-save vref vdd ready bias_ok dac0 dac1 dac2 dac3 dac4 xtop.bias_ok_h
+save vref vdd ready bias_ok dac0 dac1 dac2 dac3 dac4 xtop.bias_ok_h logic_half
+* The run halts 2 us after the second ready, where the second code is final. The stop
+* time only bounds a run in which ready never comes back.
+let tup = tfall + 2*ramp + toff
+stop when time > $&tup
 tran 20n 520u 0 100n uic
+delete all
+stop when v(ready) > v(logic_half)
+resume
+let last = length(time) - 1
+if time[last] < 519u
+  let tstop = time[last] + 2u
+  delete all
+  stop when time > $&tstop
+  resume
+end
 
 wrdata railoff.txt v(vref) v(vdd) v(ready) v(bias_ok) v(xtop.bias_ok_h)
 

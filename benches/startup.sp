@@ -57,14 +57,25 @@ Xtop vdd 0 vdd_logic vref trim0 trim1 trim2 trim3 trim4 trim5 swap track_a track
 * constants for the .control section
 Vnominal nominal 0 {vref_nominal}
 Vsettle settle 0 {settle_pct}
+Vhalf logic_half 0 {vdd_logic/2}
 
 * XSPICE cuts trtol to 1 whenever A devices are present, which nearly doubles the
 * step count here; the analog parts keep the usual 7. KLU is faster on this size.
 .options klu xtrtol=7
 
 .control
-save vref ready bias_ok dac0 dac1 dac2 dac3 dac4 i(vdd) nominal settle vdd_logic swap track_a track_b strobe decision xtop.xref.xcmp.ha xtop.xref.xcmp.hb xtop.xref.x
+save vref ready bias_ok dac0 dac1 dac2 dac3 dac4 i(vdd) nominal settle vdd_logic logic_half swap track_a track_b strobe decision xtop.xref.xcmp.ha xtop.xref.xcmp.hb xtop.xref.x
+* The run halts 25 us after ready: 20 us for the rail current to settle and 5 us for
+* its average. No figure needs more, and a run without ready goes on to 235 us.
+stop when v(ready) > v(logic_half)
 tran 20n 235u 0 100n uic
+let last = length(time) - 1
+if time[last] < 234u
+  let tstop = time[last] + 25u
+  delete all
+  stop when time > $&tstop
+  resume
+end
 
 * waveforms for scripts/plot_startup.py
 wrdata waves.txt v(vref) v(xtop.xref.xcmp.ha) v(xtop.xref.xcmp.hb) v(swap) v(track_a) v(track_b) v(strobe) v(decision) v(bias_ok) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(xtop.xref.x)
@@ -128,6 +139,23 @@ if ready_seen > 0.5
     end
   end
   echo "slope_worst_mv_us = $&slope_worst"
+
+  * VREF dip at each swap, against its value at the swap's edge, within 4 us
+  let dip_worst = 0
+  foreach round 1 2 3 4 5
+    foreach edge rise fall
+      meas tran swap_$edge$round when v(swap)=$&half $edge=$round
+      let t_swap = swap_$edge$round
+      let t_after = t_swap + 4u
+      meas tran vswap_$edge$round find v(vref) at=$&t_swap
+      meas tran vlow_$edge$round min v(vref) from=$&t_swap to=$&t_after
+      let dip = 1000*(vswap_$edge$round - vlow_$edge$round)
+      if dip > dip_worst
+        let dip_worst = dip
+      end
+    end
+  end
+  echo "swap_dip_mv = $&dip_worst"
   echo "vref_v = $&vfinal"
   echo "error_pct = $&error"
   echo "overshoot_pct = $&overshoot"
