@@ -5,7 +5,12 @@
 * the diode is above VREF with load B. The final code is left on the drive, and
 * search_index maps an entry back to its point of the sweep.
 .control
-dc v.xdrive.vstep 0 63 1
+* A deck may set search_end past 63 to sweep on beyond the search.
+if $?search_end
+else
+  set search_end = 63
+end
+dc v.xdrive.vstep 0 $search_end 1
 * A sweep that fails on its first point leaves empty vectors, and then the
 * length below does not overwrite the zero.
 let search_steps = 0

@@ -48,7 +48,8 @@ Rst_hb st_hb_s strobe_hb 1k
 * the next. The default 63 is code 16 with swap low. Every floor() is taken half
 * a step away from its edge, so that a step a few microvolts off its integer
 * during Newton iterations never flips a bit.
-.func step_bit(s, w) = floor((s + 0.5)/w) - 2*floor((s + 0.5)/(2*w))
+* Steps past 63 hold code 16 with swap low, for benches that sweep on past the search.
+.func step_bit(s, w) = floor((min(s, 63) + 0.5)/w) - 2*floor((min(s, 63) + 0.5)/(2*w))
 .func gray_bit(s, w) = abs(step_bit(s, w) - step_bit(s, 2*w))
 Vstep step vss 63
 Bswap_h swap_h_s vss v = v(vdd)*gray_bit(v(step), 1)

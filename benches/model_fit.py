@@ -78,6 +78,9 @@ def sweep_temps(celsius):
     return [(celsius + end) / 2, end]
 
 
+TEMP_STEPS = 4
+
+
 SWEEP_RAILS = [2.97, 3.30, 3.63]
 
 
@@ -90,8 +93,9 @@ def main():
     args = parser.parse_args()
 
     if args.temps is not None:
-        middle, end = sweep_temps(args.temps)
-        print(f"{middle:g} {end:g} {end - middle:g}")
+        # one sweep from the run's temperature, whose points 2 and 4 are the two above
+        _, end = sweep_temps(args.temps)
+        print(f"{args.temps:g} {end:g} {(end - args.temps) / TEMP_STEPS:g}")
         return
     if not args.root or len(args.logs) != 3:
         fail("usage: model_fit.py --root ROOT FIT_LOG CMP_LOG START_LOG")
@@ -105,19 +109,17 @@ def main():
     dacs = only(fit, "dac", 3, fit_log)
     trim_segment, trim_across = only(fit, "trim", 1, fit_log)[0]
     base = only(fit, "base", 1, fit_log)[0]
-    sweep = only(fit, "sweep", 6, fit_log)
+    rails = only(fit, "rail", 3, fit_log)
+    temps = only(fit, "temp", 2, fit_log)
     comparator = read_fit_lines(cmp_log)
     comparator_offset = only(comparator, "comparator_offset", 1, cmp_log)[0][0]
     comparator_delay = only(comparator, "comparator_delay", 1, cmp_log)[0][0]
     start = only(read_fit_lines(start_log), "start", 1, start_log)[0]
 
-    # sweep rows: the rail inside, the temperature outside
-    rail_index = min(range(3), key=lambda index: abs(SWEEP_RAILS[index] - rail))
-    if abs(SWEEP_RAILS[rail_index] - rail) > 1e-6:
-        fail(f"the run's rail {rail} V is not one of the sweep's {SWEEP_RAILS}")
+    # the run's own point, then the two other temperatures at the run's rail
     at_rail = [(temp_c,) + tuple(base)]
-    at_rail += [(celsius,) + tuple(sweep[3 * index + rail_index][1:])
-                for index, celsius in enumerate(sweep_temps(temp_c))]
+    at_rail += [(celsius,) + tuple(values[1:])
+                for values, celsius in zip(temps, sweep_temps(temp_c))]
 
     # VBE of Q4 through the three temperatures, referred to the run's own
     (t_fit, _, _, vbe_fit, _), (t_one, _, _, vbe_one, _), (t_two, _, _, vbe_two, _) = at_rail
@@ -158,9 +160,8 @@ def main():
     # Rtrim LSB
     trim_gain_step = trim_segment / (32.0 * trim_across)
 
-    # rail, averaged over the two sweep temperatures
-    line_slope = sum(line_fit(SWEEP_RAILS, [row[1] for row in sweep[3 * index:3 * index + 3]])[0]
-                     for index in range(2)) / 2
+    # rail, at the run's temperature
+    line_slope = line_fit(SWEEP_RAILS, [values[1] for values in rails])[0]
 
     # start-up: one time constant through the 10 and 90% crossings
     time_10, time_90, time_bias = start

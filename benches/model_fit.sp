@@ -4,13 +4,21 @@ broadrailref model: DC runs of the reference, its own offset search and the fit 
 
 .include @ROOT@/benches/brr_dc_reference.spice
 
-Vdd vdd 0 {vdd}
+* The rail is the run's own through the search, then 2.97, 3.30 and 3.63 V at steps
+* 64 to 66 of the same sweep, where the drive holds code 16 with swap low.
+Bvdd vdd 0 v = v(xdrive.step) < 63.5 ? {vdd} : 2.97 + 0.33*(v(xdrive.step) - 64)
 
+* KLU takes about a quarter off the operating point and the sweep on this size.
+.options klu
+
+.control
+set search_end = 66
+.endc
 .include @ROOT@/benches/brr_search.spice
 
-* The search above walks every DAC code in both positions at the run's corner.
-* The fit takes from it only codes 0, 16 and 31, and from a second sweep the
-* rail at two more temperatures.
+* The search above walks every DAC code in both positions at the run's corner, and
+* then the rail. The fit takes from it codes 0, 16 and 31 and the three rails, and
+* from a second sweep two more temperatures.
 .control
 if search_steps > 63
   let vref_final = search_vref[entry_final]
@@ -41,23 +49,27 @@ let trim_segment = v(xtop.xcore.tr6)[point] - v(xtop.xcore.tr5)[point]
 echo "fit base $&vref_base $&across $&vbe $&resistors"
 echo "fit trim $&trim_segment $&across"
 
-* rail at two more temperatures, code 16 with swap low
-* Each new temperature starts afresh and costs a gmin stepping, so there are
-* only two, with the rail swept inside each.
+* the rail at the run's temperature, code 16 with swap low
+foreach point 64 65 66
+  let a = v(vref)[$point]
+  echo "fit rail $point $&a"
+end
+
+* two more temperatures at the run's rail, code 16 with swap low
+* A new analysis starts afresh, and its first point falls back to gmin stepping on
+* most corners, so the temperatures are one sweep, each point starting from the last.
 alter v.xdrive.vstep dc = 63
-dc vdd 2.97 3.63 0.33 temp @TEMPS@
+dc temp @TEMPS@
 let across_r1 = v(xtop.xcore.b2) - v(xtop.xcore.b1)
 let resistors = v(xtop.xcore.e5) - v(xtop.xcore.n4)
 let vbe = v(xtop.xcore.n4)
 let vout = v(vref)
-let index = 0
-while index < length(vout)
-  let a = vout[index]
-  let b = across_r1[index]
-  let c = vbe[index]
-  let d = resistors[index]
-  echo "fit sweep $&index $&a $&b $&c $&d"
-  let index = index + 1
+foreach point 2 4
+  let a = vout[$point]
+  let b = across_r1[$point]
+  let c = vbe[$point]
+  let d = resistors[$point]
+  echo "fit temp $point $&a $&b $&c $&d"
 end
 .endc
 .end

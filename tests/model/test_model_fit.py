@@ -62,12 +62,11 @@ def write_logs(folder, search_code=None, drop=None, garble=None):
                    f"{vref(TEMP_C, dac, True):.9g} {across(TEMP_C, dac, True):.9g}")
     fit.append(f"fit base {vref(TEMP_C):.9g} {across(TEMP_C):.9g} {vbe(TEMP_C):.9g} 0.9")
     fit.append(f"fit trim {32 * CHOSEN['TRIM_GAIN_STEP'] * across(TEMP_C):.9g} {across(TEMP_C):.9g}")
-    index = 0
-    for celsius in model_fit.sweep_temps(TEMP_C):
-        for rail in model_fit.SWEEP_RAILS:
-            fit.append(f"fit sweep {index} {vref(celsius, rail=rail):.9g} {across(celsius):.9g} "
-                       f"{vbe(celsius):.9g} 0.9")
-            index += 1
+    for index, rail in enumerate(model_fit.SWEEP_RAILS):
+        fit.append(f"fit rail {64 + index} {vref(TEMP_C, rail=rail):.9g}")
+    for point, celsius in zip((2, 4), model_fit.sweep_temps(TEMP_C)):
+        fit.append(f"fit temp {point} {vref(celsius):.9g} {across(celsius):.9g} "
+                   f"{vbe(celsius):.9g} 0.9")
     comparator = [f"fit comparator_offset {CHOSEN['CMP_OFFSET']:.9g}",
                   f"fit comparator_delay {CHOSEN['CMP_DELAY_NS'] * 1e-9:.9g}"]
     tau = CHOSEN["TAU_START_NS"] * 1e-9
@@ -136,7 +135,7 @@ class Fit(unittest.TestCase):
             self.assertLess(values["vref_error_mv"], 0.01)
 
     def test_missing_or_garbled_lines_fail(self):
-        for broken in ({"drop": "fit sweep 5"}, {"drop": "search code"},
+        for broken in ({"drop": "fit temp 4"}, {"drop": "fit rail 66"}, {"drop": "search code"},
                        {"drop": "fit comparator_delay"}, {"garble": ("fit dac 16", "fit dac 16 x")},
                        {"garble": ("fit start", "fit start nan")}):
             with tempfile.TemporaryDirectory() as folder:
