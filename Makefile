@@ -10,7 +10,7 @@ JOBS    ?= $(shell echo $$(( $$(nproc) + 2 )))
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 COSIM := build/rtl/brr_cal_cosim.vvp
 
-.PHONY: all rtl tran mc psrr line tempco stability headroom slowramp gain railoff offset_null model logic logic-rtl test signoff plots noise clean
+.PHONY: all rtl tran mc psrr line tempco stability headroom slowramp gain dip model_dac railoff offset_null model logic logic-rtl test signoff plots noise clean
 
 all: rtl
 
@@ -33,7 +33,7 @@ mc: pex
 	-$(SIGNOFF) sim -j $(JOBS) $(CONFIG) mc --corner $(if $(filter typical,$(CORNER)),slow,$(CORNER)) --samples $(SEEDS) $(AT)
 	python3 scripts/mc_runs.py $(MC_SIM_RUNS)
 
-psrr line tempco stability headroom slowramp gain: pex
+psrr line tempco stability headroom slowramp gain dip model_dac: pex
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) $(AT)
 
 railoff offset_null: rtl pex

@@ -6,7 +6,8 @@ Each finding below names the case that fails, its severity, what the design does
 and the test or run that covers it. A second reading of the plan added findings 11 to 13, and a review
 of the first circuit, read from its netlists, benches and waveforms, added findings 14 to 18. Findings 19
 to 23 concern the second phase of the plan and are entered with the work they cover. A review of the
-built specification on the extracted core added findings 24 to 28.
+built specification on the extracted core added findings 24 to 28, and a review of the repaired circuit
+findings 31 to 36. Findings 31 to 33 are entered with the calibration work that covers them.
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +179,35 @@ built specification on the extracted core added findings 24 to 28.
        the controller.
      - the calbench cases past both ends of the range (past_top, past_bottom, far_past_top and
        far_past_bottom in tests/cases/calbench.txt), which end at 31 and 0
+   * - 34
+     - A dip of the rail to 2.0 V for 20 us with 2 us edges, after ready, takes VREF 5.8% over at typical
+       and 9.2% at fast (3.63 V, 110 C) on the return, while ready is low. The LDOs fed by VREF would follow.
+     - minor
+     - Not fixed. The injector is fully on when the rail comes back and carries VREF up with the rail's
+       edge. A 3x injector source resistor brings the fast corner to 4.4% but makes ready 213 us late at
+       slow, 2.97 V and 110 C, and three other changes to the injector's gate missed at fast
+       (doc/notes/startup-dip-return.md). The row stands in signoff/pending with its figures.
+     - row dip_overshoot (bench dip, every corner): 5.82% typical, 3.53% slow, 9.20% fast
+   * - 35
+     - Another draw of 40 seeds at slow and 2.97 V has its worst error at 110 C 0.044% inside the band, with
+       all 80 errors positive (the slow corner's own shift).
+     - major
+     - The leakage balance of finding 21 comes with the temperature work. Until then the mean and sigma of
+       the error are printed at both temperatures.
+     - row mismatch_yield; stretch rows error_mean and error_sigma on the same runs
+   * - 36
+     - CI is over its budget: the clean-clone CI of e00d459 took 164 CPU-minutes and 30.5 minutes on 8 cores,
+       and another host of the project needs about 240.
+     - major
+     - The MSB-finger fault is aimed at the short row model_dac_line instead of the 24 seeds of model_code.
+       The transients end once their figures are taken, the DC benches run on KLU, and the model's fit run
+       starts two analyses a seed in place of three. The first point of every DC sweep at slow still falls
+       back to gmin stepping, from the kit's npn13G2 (doc/notes/sim-dc-first-point-gmin.md), and a digital
+       clock that would lift the transients' 100 ns step limit breaks the Icarus co-simulation
+       (doc/notes/bench-digital-clock.md). The clean-clone CI of f62515b took 161.4
+       CPU-minutes and 26 min 15 s on 8 cores, against 205.3 CPU-minutes and 36 min 48 s for a6df8ca on the
+       same machine, so 78.6% where the budget asks for 60%. Not met.
+     - the CPU time of the clean-clone CI against a6df8ca's on the same machine, in the README
 
 Changes to the plan
 -------------------

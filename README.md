@@ -27,7 +27,7 @@ with Q5 as a VBE multiplier, which puts the zero-TC point near 2.4 V. At power-u
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of commit e00d459 (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/broadrailref.toml), with brr_core from its extracted layout and the other blocks on their schematics. The model rows compare the real-number model with those transistors, and the logic and flow rows come from Icarus and OpenROAD. The limits are the specification's, held in signoff/broadrailref.limits.toml. current_amp_gain, swap_residual, offset_null, offset_null_fast_clock, the overshoot rows and the railoff rows are the design's own, in signoff/broadrailref.toml, and core_vref is in signoff/core.toml. Where a row is taken at two temperatures, the worst value is given. doc/datasheet.md has each row's conditions and margin, the model's agreement seed by seed, what the calibration removes, the output noise and the plots.
+Every figure below was printed by the clean-clone CI run of commit f62515b (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/broadrailref.toml), with brr_core from its extracted layout and the other blocks on their schematics. The model rows compare the real-number model with those transistors, and the logic and flow rows come from Icarus and OpenROAD. The limits are the specification's, held in signoff/broadrailref.limits.toml. current_amp_gain, swap_residual, model_dac_line, offset_null, offset_null_fast_clock, the overshoot rows, the railoff rows, dip_overshoot, error_mean and error_sigma are the design's own, in signoff/broadrailref.toml, and core_vref is in signoff/core.toml. Where a row is taken at two temperatures, the worst value is given. doc/datasheet.md has each row's conditions and margin, the model's agreement seed by seed, what the calibration removes, the output noise and the plots.
 
 | row | limit | typical | slow | fast |
 |---|---|---|---|---|
@@ -61,13 +61,23 @@ Every figure below was printed by the clean-clone CI run of commit e00d459 (`bas
 | offset_null_fast_clock, the same with a 1.25 MHz clock (steps) | at most 1 | 1 | | |
 | overshoot, VREF over its final value, 10 us ramp to the corner's rail (%) | at most 5 | 1.20 | 2.68 | 3.06 |
 | overshoot_low_rail, the same to 2.97 V, 0 and 110 C (%) | at most 5 | 3.53 | 3.67 | 3.42 |
-| railoff_overshoot, the same on the second ramp of the railoff bench (%) | at most 5 | 2.10 | 2.68 | 3.23 |
+| railoff_overshoot, the same on the second ramp of the railoff bench (%) | at most 5 | 2.08 | 2.69 | 3.17 |
 | railoff_ready_delay, VREF out of band to ready low (us) | at most 5 | 2.77 | 2.57 | 2.23 |
 | railoff_ready_low, samples with ready high while the rail is down | 0 | 0 | 0 | 0 |
 | railoff_code, second calibration against the first (steps) | at most 1 | 0 | 0 | 0 |
+| model_dac_line, the model's DAC line against the transistors' VREF_A - VREF_B over 32 codes (steps) | at most 0.5 | 0.010 | 0.011 | 0.008 |
+| dip_overshoot, VREF over its value before a dip to 2.0 V for 20 us (%) | at most 5 | 5.82, missed | 3.53 | 9.20, missed |
+| error_mean, stretch, mean error of the seeds of mismatch_yield (%) | within 0.46 | | +0.50 at 0 C, +0.63 at 110 C, missed | |
+| error_sigma, stretch, sigma of the same (%) | at most 0.33 | | 0.24 at 0 C, 0.34 at 110 C, missed | |
 | core_vref, VREF at the operating point, signoff/core.toml (V) | 2.3 to 2.6 | 2.3566 | 2.3691 | 2.3423 |
 
-Both configurations ended SIGNOFF PASS: signoff/core.toml with zero DRC errors and an LVS match, and signoff/broadrailref.toml with every row met and all three of its planted faults caught. signoff/pending is empty. The two stretch rows, error_3sigma and psrr_10hz_stretch, are missed and printed, and gate nothing (doc/datasheet.md says why). The 40 seeds of mismatch_yield draw differently from earlier runs, because the start-up now holds more devices ahead of the core in the netlist and ngspice draws mismatch in netlist order. This draw has every seed within the band at both temperatures (worst +1.14% at 110 C), where the earlier one had 39 of 40 at 110 C. The CI run took 30 min 30 s on 8 cores and 164.0 CPU-minutes (162 min 18 s user, 1 min 44 s sys), over the project's budget of 25 minutes and 150 CPU-minutes. Against the CI run of 7691a6d (121 CPU-minutes), offset_null grew from 9 to 22 CPU-minutes with its five cases at two clocks, and mc from 19 to 25, the start-up transients and the model by a few minutes each.
+signoff/core.toml ended SIGNOFF PASS, with zero DRC errors and an LVS match. signoff/broadrailref.toml ended SIGNOFF OPEN: every row is met but dip_overshoot, which stands in signoff/pending, and all three of its planted faults are caught. VREF overshoots on the return from a dip of the rail because the start-up's injector comes back at full strength, and four changes to it were run without a fix that keeps the start-up row (doc/notes/startup-dip-return.md). The stretch rows error_3sigma, psrr_10hz_stretch, error_mean and error_sigma are missed and printed, and gate nothing (doc/datasheet.md says why).
+
+The startup bench also prints the largest dip of VREF in the 4 us after each swap edge: 12.9 mV at typical, 7.3 mV at slow and 0 C, 13.5 mV at slow and 110 C, 30.8 mV at fast, 3.63 V, 110 C and 25.5 mV at fast, 2.97 V, 110 C. The swap from load A to load B gives the largest at typical and at fast.
+
+### Cost of CI
+
+The clean-clone CI run of f62515b took 161.4 CPU-minutes (160 min 3 s user, 1 min 22 s sys) and 26 min 15 s on 8 cores. That of a6df8ca, run on the same machine the same way with nothing else running, took 205.3 CPU-minutes and 36 min 48 s, so the new run costs 78.6% of it, against the 60% that the budget asks. The model's MSB-finger fault is now caught by model_dac_line, three short DC runs, where it reran the 24 seeds of model_code (the fault phase took 33 s in place of 617 s). The transients end once their figures are taken, the DC benches run on KLU, and the model's fit run starts two analyses a seed in place of three. Every figure keeps its value within its printed precision except railoff_overshoot, whose final value is now taken 2 us after the second ready, where VREF still sits 0.4 mV above its value 30 us later. Two things still cost most of the rest. The first point of every DC search at slow falls back to gmin stepping, from the kit's npn13G2 model, which no nodeset reaches (doc/notes/sim-dc-first-point-gmin.md). A digital clock that would lift the whole-circuit transients' 100 ns step limit breaks the Icarus co-simulation (doc/notes/bench-digital-clock.md).
 
 ## Blocks
 
@@ -127,7 +137,7 @@ Other targets while designing:
 | `make tran CORNER=slow VDD=2.97 TEMP=0` | start-up and calibration of the whole circuit with the controller in d_cosim |
 | `make mc SEEDS=40 VDD=2.97` | the DC offset search at the slow corner for each seed, with VREF before and after |
 | `make psrr CORNER=fast` | rejection from 1 Hz to 10 MHz into 10 pF |
-| `make tempco`, `line`, `headroom`, `stability`, `slowramp`, `gain`, `railoff`, `offset_null` | one bench at CORNER |
+| `make tempco`, `line`, `headroom`, `stability`, `slowramp`, `gain`, `dip`, `model_dac`, `railoff`, `offset_null` | one bench at CORNER |
 | `make layout lvs pex` | the core's GDS, Magic's DRC counted by place and the kit's KLayout DRC, netgen LVS and C-only extraction into build/layout/; the extracted capacitors are written sorted, so one layout gives one netlist |
 | `make plots-layout`, `make check-rules` | the layout plot, and the LU.b and wide-metal spacing figures of the core |
 | `make plots JOBS=4` | every datasheet plot from its own runs, about 24 CPU-minutes, most of them in the 80 runs of mc |
@@ -139,7 +149,7 @@ Other targets while designing:
 
 The benches in benches/ are plain ngspice decks or short scripts, judged by `signoff run` from signoff/broadrailref.toml, which includes the locked limits in signoff/broadrailref.limits.toml. The DC benches (mc, tempco, headroom, psrr, line, gain, stability, model and the core bench) instance brr_reference and drive its level-shifted calibration nets from benches/brr_search_drive.spice. The offset search (benches/brr_search.spice) is one DC sweep through every code in both load positions, each point starting from the last, and the successive approximation is read from that table. Only its first point solves afresh. tempco, psrr, line, stability, headroom and gain then take their figures in the state that brr_cal leaves after ready, with the final code, swap low and both holds open (doc/notes/bench-after-ready-state.md). The whole-circuit benches (startup, railoff, offset_null) run brr_top with brr_cal in d_cosim behind kit stdcell buffers on vdd_logic, and the controller's clock is a sine into its bridge (doc/notes/top-startup-clock-steps.md).
 
-Bench model (benches/model.sh) fits rtl/brr_model.sv at the corner and seed of each run from three runs of the transistors: the reference's own offset search followed by a rail sweep at two more temperatures, brr_comparator alone in one round of brr_cal, and a 10 us ramp with the controls static. benches/model_fit.py turns them into the model's parameters, runs brr_cal with the fitted model through a ramp and the whole search in Icarus, and compares its code and its VREF at the transistors' code with the transistors' search. Bench calbench (tests/logic/calbench.sv, driven by tests/logic/calbench.py) runs brr_cal against the model through the 61 cases of tests/cases/calbench.txt and checks each against a code it computes from the model's equation. Bench flow (flow/run.sh) takes brr_cal through OpenROAD-flow-scripts on ihp-sg13g2 and times the routed block at the slow and the fast corner, one at a time, with a 5% derate.
+Bench model (benches/model.sh) fits rtl/brr_model.sv at the corner and seed of each run from three runs of the transistors: the reference's own offset search, whose sweep goes on through the three rails at code 16, followed by one temperature sweep to two more temperatures; brr_comparator alone in one round of brr_cal; and a 10 us ramp with the controls static, which ends 2 us after bias_ok. benches/model_fit.py turns them into the model's parameters, runs brr_cal with the fitted model through a ramp and the whole search in Icarus, and compares its code and its VREF at the transistors' code with the transistors' search. Bench model_dac walks all 32 codes in both load positions without mismatch at each corner and gives the largest gap between the transistors' VREF_A - VREF_B and the model's DAC, one step a code through codes 0, 16 and 31, in steps (row model_dac_line, at most half a step). Bench dip starts the reference at its operating point with the controls that brr_cal sets when bias_ok falls, dips the rail to 2.0 V for 20 us with 2 us edges, and takes VREF's largest excursion over its value before the dip (row dip_overshoot). Bench calbench (tests/logic/calbench.sv, driven by tests/logic/calbench.py) runs brr_cal against the model through the 61 cases of tests/cases/calbench.txt and checks each against a code it computes from the model's equation. Bench flow (flow/run.sh) takes brr_cal through OpenROAD-flow-scripts on ihp-sg13g2 and times the routed block at the slow and the fast corner, one at a time, with a 5% derate.
 
 The planted faults are patches that signoff applies to a copy:
 
@@ -147,7 +157,7 @@ The planted faults are patches that signoff applies to a copy:
 |---|---|---|
 | an R1 strip wired into R2 in the layout | tests/faults/core_r1_strip_in_r2.patch, in signoff/core.toml | LVS |
 | the trim levels taken from the wrong shifter outputs | tests/faults/trim_levels_swapped.patch | nominal |
-| the DAC's MSB finger with half its gate fingers, so the DAC is no longer binary | tests/faults/dac_msb_fingers.patch | model_code |
+| the DAC's MSB finger with half its gate fingers, so the DAC is no longer binary | tests/faults/dac_msb_fingers.patch | model_dac_line |
 | the first stage of the decision synchroniser on the rising edge | tests/faults/decision_first_stage_rising.patch | logic_bench |
 
 The scripts that compute figures have short tests with known answers and broken inputs, which `make test` runs. They are in tests/layout, tests/model, tests/flow, tests/logic, tests/mc, tests/plots, tests/blocks and tests/offset_null.

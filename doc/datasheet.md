@@ -4,7 +4,7 @@ broadrailref is a self-biased bandgap voltage reference for the 3.3 V rail of a 
 
 The core hangs from VREF itself, and a current amplifier of gain K = 5.8 feeds VREF from the rail, so the rail sees only the output resistance of one long PMOS mirror. VREF is 2.3 VBE (Q4 and a VBE multiplier on Q5) plus a PTAT gain near 16.8 times the voltage across R1, which the amplifier's 8:1 bipolar pair holds at VT ln 8. The amplifier's PMOS load pair can be swapped. A successive-approximation controller compares VREF in both positions on two hold caps and sets a 5-bit offset DAC in the load pair until they agree.
 
-The figures below come from the clean-clone CI run of commit e00d459 (extracted core, the other blocks on their schematics), except the noise, an estimate from .noise described under Noise.
+The figures below come from the clean-clone CI run of commit f62515b (extracted core, the other blocks on their schematics), except the noise, an estimate from .noise described under Noise.
 
 | figure | typical | worst over the corners |
 |---|---|---|
@@ -73,7 +73,7 @@ An offset beyond the DAC's range ends the search at code 31 or 0, and ready rise
 
 ## Performance
 
-Every figure in this table was printed by `signoff run` in the clean-clone CI run of commit e00d459, with brr_core from its extracted layout and the other blocks on their schematics, unless the source column says otherwise. Worst is the figure nearest its limit over all corners and temperatures of the row, and the margin is its distance from the limit. Rows marked stretch gate nothing.
+Every figure in this table was printed by `signoff run` in the clean-clone CI run of commit f62515b, with brr_core from its extracted layout and the other blocks on their schematics, unless the source column says otherwise. Worst is the figure nearest its limit over all corners and temperatures of the row, and the margin is its distance from the limit. Rows marked stretch gate nothing.
 
 | row | condition | limit | typical | slow | fast | margin | source |
 |---|---|---|---|---|---|---|---|
@@ -112,15 +112,19 @@ The design adds its own rows beside the specification's, in signoff/broadrailref
 | offset_null_fast_clock | the same with brr_cal's clock at 1.25 MHz (steps) | at most 1 | 1 | | | extracted, brr_cal in d_cosim |
 | overshoot | VREF over its final value, 10 us ramp to the corner's rail (%) | at most 5 | 1.20 | 2.68 | 3.06 | extracted, brr_cal in d_cosim |
 | overshoot_low_rail | the same to 2.97 V, worst of 0 and 110 C (%) | at most 5 | 3.53 | 3.67 | 3.42 | extracted, brr_cal in d_cosim |
-| railoff_overshoot | the same on the second ramp, after 100 us at 0 V (%) | at most 5 | 2.10 | 2.68 | 3.23 | extracted, brr_cal in d_cosim |
+| railoff_overshoot | the same on the second ramp, after 100 us at 0 V, against VREF 2 us after the second ready (%) | at most 5 | 2.08 | 2.69 | 3.17 | extracted, brr_cal in d_cosim |
 | railoff_ready_delay | VREF out of its band to ready low, rail falling to 0 V (us) | at most 5 | 2.77 | 2.57 | 2.23 | extracted, brr_cal in d_cosim |
 | railoff_ready_low | samples with ready high while the rail is down | 0 | 0 | 0 | 0 | extracted, brr_cal in d_cosim |
 | railoff_code | code of the second calibration against the first (steps) | at most 1 | 0 | 0 | 0 | extracted, brr_cal in d_cosim |
+| model_dac_line | largest gap between the model's DAC, one step a code through codes 0, 16 and 31, and the transistors' VREF_A - VREF_B over the 32 codes, no mismatch (steps) | at most 0.5 | 0.010 | 0.011 | 0.008 | model against extracted |
+| dip_overshoot | VREF over its value before a dip of the rail to 2.0 V for 20 us with 2 us edges, controls as brr_cal sets them when bias_ok falls (%) | at most 5 | 5.82, missed | 3.53 | 9.20, missed | extracted, pending |
+| error_mean, stretch | mean error after calibration, seeds of mismatch_yield, 0 / 110 C (%) | within 0.46 | | +0.50 / +0.63, missed | | extracted |
+| error_sigma, stretch | sigma of the same, 0 / 110 C (%) | at most 0.33 | | 0.24 / 0.34, missed | | extracted |
 | core_vref | VREF of the reference at its operating point (V) | 2.3 to 2.6 | 2.3566 | 2.3691 | 2.3423 | extracted, signoff/core.toml |
 
 The DC and AC benches (tempco, psrr, line, stability, headroom and gain) run the offset search and then take their figures in the state brr_cal leaves after ready: the final code, swap low and both holds open. A DC solution cannot hold the charge of the open hold nodes and latch gates, so each is kept at the level it holds through 10 Gohm, which is shorted while the holds track and lies below 10 Hz in the ac sweeps (doc/notes/bench-after-ready-state.md). Without the 4.4 pF that the tracking holds add to vref, psrr_1mhz is about 5 dB lower and the local loop has 6 to 9 degrees more margin than with both holds tracking. The psrr bench also prints the worst rejection from 1 Hz to 10 MHz, 27.5 to 28.4 dB at 80 to 110 kHz, near the local loop's crossover.
 
-The startup bench prints VREF's slope over the last microsecond before each hold opens. The worst is 0.89 mV/us (slow, 2.97 V, 110 C, hold B of round 2), and in round 1, right after the wait, it is at most 0.55 mV/us. At the end of the wait VREF is within 0.04 to 6.5 mV of its settled value (block bench top_ramp, doc/notes/cal-fast-clock-margin.md).
+The startup bench prints the largest dip of VREF in the 4 us after each swap edge, the code change at the end of a round included. It is 12.9 mV at typical, 7.3 mV at slow and 0 C, 13.5 mV at slow and 110 C, 30.8 mV at fast, 3.63 V and 110 C, and 25.5 mV at fast, 2.97 V and 110 C, and the swap from load A to load B gives the largest at typical and at fast. It also prints VREF's slope over the last microsecond before each hold opens. The worst is 0.89 mV/us (slow, 2.97 V, 110 C, hold B of round 2), and in round 1, right after the wait, it is at most 0.55 mV/us. At the end of the wait VREF is within 0.04 to 6.5 mV of its settled value (block bench top_ramp, doc/notes/cal-fast-clock-margin.md).
 
 ## Model
 
@@ -141,9 +145,9 @@ Bench model (benches/model.sh) fits every parameter at the corner and seed of it
 | OFFSET_A, OFFSET_B, DAC_SLOPE_A, DAC_SLOPE_B | the voltage across R1 at codes 0, 16 and 31 in each position |
 | OFFSET_GAIN | VREF against the voltage across R1 at those six points |
 | TRIM_GAIN_STEP | the drop across the bit 5 segment of Rtrim over R1 |
-| LINE_SLOPE | VREF at 2.97, 3.3 and 3.63 V at the two other temperatures |
+| LINE_SLOPE | VREF at 2.97, 3.3 and 3.63 V at the run's temperature, at the end of the search sweep |
 | CMP_OFFSET, CMP_DELAY_NS | brr_comparator alone in one brr_cal round, offset by bisection to 16 uV, with rshunt raised to 1e14 (doc/notes/model-comparator-round.md) |
-| VDD_RELEASE, TAU_START_NS, T_BIAS_OK_NS | a 10 us ramp of the reference with the controls static |
+| VDD_RELEASE, TAU_START_NS, T_BIAS_OK_NS | a 10 us ramp of the reference with the controls static, to 2 us after bias_ok, its crossings taken against VREF at code 16 from the fit run |
 
 It then runs brr_cal with the fitted model in Icarus through a rail ramp and the whole search, and compares the final code with the transistors' own DC search at the same seed, which visits all 32 codes in both positions. The model's DAC is one step a code, fitted from three codes, so the comparison checks that the DAC is binary and linear. The chain's gains come out as effective values near 2.19 and 18.3. Node voltages at one temperature give 2.31 and 16.9, but that pair misses VREF at 110 C by about 15 mV (doc/notes/model-chain-gains.md).
 
@@ -155,7 +159,7 @@ The model's figures come from the same CI run (bench model, 8 seeds a corner). T
 | slow | 8 | 16 to 24 | 0 | 0.015 | 188.5 to 189.5 |
 | fast | 8 | 16 to 22 | 0 | 0.021 | 175.5 to 177.5 |
 
-The ready times are the model's, at the corner's own rail. A planted fault (tests/faults/dac_msb_fingers.patch), in which the DAC's MSB finger has half its gate fingers, makes the DAC non-binary, and the model then misses the transistors' code by more than one step, so model_code fails (the fault run of the same CI run). The calibration bench (tests/logic/calbench.sv, 61 cases in tests/cases/calbench.txt) runs brr_cal against the model with planted load and comparator offsets across the whole DAC range and past both ends, rail dips in every phase of the search, resets in the middle of a round, a decision stuck high and stuck low, slow and fast ramps, and trim codes 0 and 63. Each case computes its own expected code from the model's equation.
+The ready times are the model's, at the corner's own rail. A planted fault (tests/faults/dac_msb_fingers.patch), in which the DAC's MSB finger has half its gate fingers, makes the DAC non-binary. The model's DAC line then misses the transistors' VREF_A - VREF_B by 6.97 steps at every corner, so model_dac_line fails (the fault run of the same CI run), where the clean DAC stays within 0.011 steps of it. The calibration bench (tests/logic/calbench.sv, 61 cases in tests/cases/calbench.txt) runs brr_cal against the model with planted load and comparator offsets across the whole DAC range and past both ends, rail dips in every phase of the search, resets in the middle of a round, a decision stuck high and stuck low, slow and fast ramps, and trim codes 0 and 63. Each case computes its own expected code from the model's equation.
 
 The model's start-up is one time constant through the 10% and 90% crossings of VREF. The transistors' VREF goes a few percent past its final value at the hand-over and then follows the injector's fade for about 30 us, which the model leaves out. The controller's 40-cycle wait covers both.
 
@@ -187,13 +191,14 @@ The controller goes through the kit's stock OpenROAD flow for ihp-sg13g2 (flow/r
 
 ## Not met
 
-Every binding row is met. Two stretch rows are missed and printed, and gate nothing:
+Every binding row is met. dip_overshoot, a row of the design's own, is missed at typical and fast and stands in signoff/pending. When the rail comes back from 20 us at 2.0 V the start-up's injector is fully on with 1.75 V across it, and it carries VREF up with the rail's 2 us edge before the amplifier can lift x. A weaker injector brings the fast corner to 4.4% but delays bias_ok at power-up past the startup row at slow and 110 C (doc/notes/startup-dip-return.md). ready is low throughout the dip and its return, so brr_cal calibrates again afterwards, but an LDO fed by VREF would follow the overshoot.
+
+Four stretch rows are missed and printed, and gate nothing:
 - error_3sigma, 1.65% against 0.6% at slow and 110 C. The figure is the mean error plus three sigma, and the mean alone is +0.63%, the slow corner's own shift of VREF, so even a part with no mismatch would miss 0.6% there. The sigma of 0.34% comes from the bipolar pair Q1/Q2, which the calibration does not touch.
+- error_mean and error_sigma are the two parts of that figure, +0.63% and 0.34% at 110 C against aims of 0.46% and 0.33%. Together they would leave three sigma between the mean and the band edge. The leakage balance and the 27 C trim of the temperature work are what move them.
 - psrr_10hz_stretch, 64.2 dB against 72 dB at fast and 2.97 V (66.9 dB at typical, 67.5 dB at slow). At 10 Hz the rejection is 4 to 7 dB lower at 2.97 V than at the corner's own rail (71.1 dB at typical and 3.3 V, 71.2 dB at fast and 3.63 V), where the current amplifier's output PMOS has the least headroom.
 
 mismatch_yield is met with 40 of 40 seeds at 0 and 110 C in this draw (worst +1.14% at 110 C, mean +0.63%, sigma 0.34%). The band edge at +1.45% lies 2.4 sigma above the mean at 110 C. startup has the least margin of the whole-circuit rows, 6.6 us at slow and 110 C. model_code sits on its limit at one typical seed, for the reason given under Model.
-
-The return of the rail from 20 us at 2.0 V is not a row. In block bench top_ramp VREF goes 5.8% over at typical and 9.2% at fast and 3.63 V, because the injector comes back on during the dip and the rail's 2 us edge carries VREF up with it (doc/notes/startup-overshoot-handover.md).
 
 ## Plots
 
