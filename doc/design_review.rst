@@ -206,7 +206,8 @@ findings 31 to 36. Findings 31 to 33 are entered with the calibration work that 
        clock that would lift the transients' 100 ns step limit breaks the Icarus co-simulation
        (doc/notes/bench-digital-clock.md). The clean-clone CI of f62515b took 161.4
        CPU-minutes and 26 min 15 s on 8 cores, against 205.3 CPU-minutes and 36 min 48 s for a6df8ca on the
-       same machine, so 78.6% where the budget asks for 60%. Not met.
+       same machine, so 78.6% where the budget asks for 60%. A second run of the same benches took 182.2
+       CPU-minutes (88.8%). Not met.
      - the CPU time of the clean-clone CI against a6df8ca's on the same machine, in the README
 
 Changes to the plan

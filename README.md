@@ -77,7 +77,7 @@ The startup bench also prints the largest dip of VREF in the 4 us after each swa
 
 ### Cost of CI
 
-The clean-clone CI run of f62515b took 161.4 CPU-minutes (160 min 3 s user, 1 min 22 s sys) and 26 min 15 s on 8 cores. That of a6df8ca, run on the same machine the same way with nothing else running, took 205.3 CPU-minutes and 36 min 48 s, so the new run costs 78.6% of it, against the 60% that the budget asks. The model's MSB-finger fault is now caught by model_dac_line, three short DC runs, where it reran the 24 seeds of model_code (the fault phase took 33 s in place of 617 s). The transients end once their figures are taken, the DC benches run on KLU, and the model's fit run starts two analyses a seed in place of three. Every figure keeps its value within its printed precision except railoff_overshoot, whose final value is now taken 2 us after the second ready, where VREF still sits 0.4 mV above its value 30 us later. Two things still cost most of the rest. The first point of every DC search at slow falls back to gmin stepping, from the kit's npn13G2 model, which no nodeset reaches (doc/notes/sim-dc-first-point-gmin.md). A digital clock that would lift the whole-circuit transients' 100 ns step limit breaks the Icarus co-simulation (doc/notes/bench-digital-clock.md).
+The clean-clone CI run of f62515b took 161.4 CPU-minutes (160 min 3 s user, 1 min 22 s sys) and 26 min 15 s on 8 cores. That of a6df8ca, run on the same machine the same way with nothing else running, took 205.3 CPU-minutes and 36 min 48 s, so the new run costs 78.6% of it, against the 60% that the budget asks. A second clean-clone run of 3ec47dc, whose benches and circuit are those of f62515b, printed the same figures and took 182.2 CPU-minutes and 29 min 5 s (88.8%), so repeated runs on this machine differ by about a tenth, and a6df8ca was measured once. The model's MSB-finger fault is now caught by model_dac_line, three short DC runs, where it reran the 24 seeds of model_code (the fault phase took 33 s in place of 617 s). The transients end once their figures are taken, the DC benches run on KLU, and the model's fit run starts two analyses a seed in place of three. Every figure keeps its value within its printed precision except railoff_overshoot, whose final value is now taken 2 us after the second ready, where VREF still sits 0.4 mV above its value 30 us later. Two things still cost most of the rest. The first point of every DC search at slow falls back to gmin stepping, from the kit's npn13G2 model, which no nodeset reaches (doc/notes/sim-dc-first-point-gmin.md). A digital clock that would lift the whole-circuit transients' 100 ns step limit breaks the Icarus co-simulation (doc/notes/bench-digital-clock.md).
 
 ## Blocks
 
