@@ -6,9 +6,9 @@ Vdd vdd 0 {vdd}
 
 .include benches/brr_search.spice
 
-
 * KLU takes about a quarter off the operating point and the sweep on this size.
 .options klu
+
 .control
 if search_steps < 64
   quit 1

@@ -10,9 +10,9 @@ Vband band 0 {band_pct}
 
 .include benches/brr_search.spice
 
-
 * KLU takes about a quarter off the operating point and the sweep on this size.
 .options klu
+
 .control
 * reset code 16 is step 32, the final code step 2 x code
 let vbefore = search_vref[32]

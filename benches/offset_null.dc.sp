@@ -9,9 +9,9 @@ Vdd vdd 0 {vdd}
 * search as in benches/mc.sp
 .include @ROOT@/benches/brr_search.spice
 
-
 * KLU takes about a quarter off the operating point and the sweep on this size.
 .options klu
+
 .control
 if search_steps > 63
   echo "code = $code"
