@@ -209,6 +209,12 @@ findings 31 to 36. Findings 31 to 33 are entered with the calibration work that 
        same machine, so 78.6% where the budget asks for 60%. A second run of the same benches took 182.2
        CPU-minutes (88.8%). Not met.
      - the CPU time of the clean-clone CI against a6df8ca's on the same machine, in the README
+   * - 37
+     - No largest vref load or supply order was stated, and the power-up overshoot line covered
+       3.63 V at 0 C, far past 5%.
+     - minor
+     - Both are stated and the line narrowed.
+     - datasheet, Operating conditions and Calibration sequence
 
 Changes to the plan
 -------------------

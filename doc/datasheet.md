@@ -13,7 +13,7 @@ The figures below come from the clean-clone CI run of commit f62515b (extracted 
 | PSRR at 10 Hz, 2.97 V / at 1 MHz (dB) | 66.9 / 48.5 | 64.2 / 46.6 |
 | line regulation, 2.97 to 3.63 V (mV) | 0.19 | 0.28 |
 | ready after a 10 us ramp to 2.97 V (us) | 190.3 | 193.4 |
-| VREF over its final value at power-up (%) | 1.2 | 3.7 |
+| VREF over its final value at power-up, 10 us ramp to the corner's rail or to 2.97 V (%) | 1.2 | 3.7 |
 | rail current after ready (uA) | 16.5 | |
 | parts within 1.45% of nominal after calibration, 40 seeds | | 40 of 40 (slow, 0 and 110 C) |
 | output noise, 0.1 to 10 Hz, estimate from .noise (uV rms) | 31.5 | 37.4 |
@@ -25,8 +25,8 @@ The figures below come from the clean-clone CI run of commit f62515b (extracted 
 |---|---|---|---|
 | vdd | 3.3 V | supply | rail, 2.97 to 3.63 V |
 | vss | | supply | ground |
-| vdd_logic | 1.2 V | supply | supply of the controller and the low side of the level shifters |
-| vref | analog | out | reference output, for 10 pF and the LDO inputs |
+| vdd_logic | 1.2 V | supply | supply of the controller and the low side of the level shifters, up before the rail rises |
+| vref | analog | out | reference output, for the LDO inputs, 10 pF at most and no bypass capacitor |
 | trim[5:0] | 1.2 V | in | static Rtrim code, 32 in normal use |
 | clk | 1.2 V | in | 1 MHz clock of the controller |
 | rst_n | 1.2 V | in | asynchronous reset of the controller, active low |
@@ -43,9 +43,13 @@ The controller (rtl/brr_cal.sv) sits in the sg13g2_stdcell domain beside the ana
 | rail vdd (V) | 2.97 | 3.3 | 3.63 |
 | logic supply vdd_logic (V) | 1.08 | 1.2 | 1.32 |
 | temperature (C) | 0 | 27 | 110 |
-| load on vref (pF) | | 10 | |
+| load on vref (pF) | | 10 | 10 |
 | clock (MHz) | 1 | 1 | 1.25 |
 | rail ramp at power-up | 10 us | | 1 ms |
+
+Stability is shown into 10 pF only. More capacitance on vref lowers the local loop's phase margin, so vref takes no bypass capacitor.
+
+vdd_logic must be within its range before the rail rises and stay there while the rail is on. Without it the level shifters hold no state, VREF is not regulated and runs close to the rail, and ready is low.
 
 The calibration has been run with the controller's clock at 1 MHz in every whole-circuit run, and at 1.25 MHz with the planted offsets of offset_null at typical (row offset_null_fast_clock). ready comes 158 cycles after bias_ok is synchronised, so a clock much below 1 MHz would miss the 200 us start-up at the slow corner. No other clock has been run.
 
@@ -54,6 +58,8 @@ The corners used throughout are typical (tt, typical passives and bipolars, 3.3 
 ## Calibration sequence
 
 After rst_n is released, brr_cal holds ready low, swap low, both holds tracking and the DAC at 16. bias_ok rises once the start-up has handed over to the self-biased loop and the rail is 0.3 V above VREF. It passes two flip-flops, and the controller then waits 40 cycles, because VREF comes back from a few percent over its final value at the hand-over and then follows the fade of the start-up's injector for about 30 us. Each of the five rounds then decides one DAC bit from the MSB. The round tracks VREF with load A as the diode, opens hold A, swaps, tracks with load B, opens hold B and strobes the comparator. The bit is kept when VREF in position A is above VREF in position B. After the LSB the final code is held with swap low for 8 cycles and ready rises.
+
+With a 10 us ramp to 3.63 V at 0 C, VREF goes far past 5% over its final value during the controller's wait, before the first round, so the overshoot rows do not hold there (12.8% at typical, peaking 23 us after bias_ok, in `make tran CORNER=typical VDD=3.63 TEMP=0` on the circuit of commit ccb0f76 with the extracted core).
 
 The times in the table come from two runs at typical, 3.3 V and 27 C, both in the CI run above: bias_ok from the start-up runs of bench model (8 seeds, controls static), and ready from the whole-circuit start-up of bench startup (brr_cal in d_cosim, extracted core). The times between are counted back from ready in cycles. At 2.97 V and the ends of the temperature range ready comes between 183.3 and 193.4 us (row startup).
 
