@@ -103,8 +103,8 @@ brr_core is drawn by layout/brr_core.tcl in Magic from the kit's device generato
 | port | domain | direction | meaning |
 |---|---|---|---|
 | vdd, vss | 3.3 V | supply | rail and ground |
-| vdd_logic | 1.2 V | supply | stdcell domain, from outside, within its range before the rail rises and while the rail is on, or VREF is not regulated |
-| vref | analog | out | reference for the LDO inputs, 10 pF at most and no bypass capacitor, because more capacitance lowers the local loop's phase margin |
+| vdd_logic | 1.2 V | supply | stdcell domain, from outside, up before the rail rises and while it is on (datasheet, Operating conditions) |
+| vref | analog | out | reference for the LDO inputs, 10 pF at most and no bypass capacitor (datasheet, Operating conditions) |
 | trim[5:0] | 1.2 V | in | static Rtrim code, typical 32 |
 | swap, track_a, track_b, strobe, dac[4:0] | 1.2 V | in | from brr_cal |
 | decision, bias_ok | 1.2 V | out | to brr_cal |

@@ -25,7 +25,7 @@ The figures below come from the clean-clone CI run of commit f62515b (extracted 
 |---|---|---|---|
 | vdd | 3.3 V | supply | rail, 2.97 to 3.63 V |
 | vss | | supply | ground |
-| vdd_logic | 1.2 V | supply | supply of the controller and the low side of the level shifters, up before the rail rises |
+| vdd_logic | 1.2 V | supply | supply of the controller and the low side of the level shifters, up before the rail rises and while it is on |
 | vref | analog | out | reference output, for the LDO inputs, 10 pF at most and no bypass capacitor |
 | trim[5:0] | 1.2 V | in | static Rtrim code, 32 in normal use |
 | clk | 1.2 V | in | 1 MHz clock of the controller |
